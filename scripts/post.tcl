@@ -1,0 +1,152 @@
+# Figures of the whole-circuit benches, from the tables that their decks wrote.
+# Usage: tclsh scripts/post.tcl BENCH [ARGUMENTS] (in the run's folder, $SIGNOFF_DIR)
+source [file join [file dirname [info script]] measure.tcl]
+
+set clock_s 20e-9
+set cint_f  10e-12
+
+proc env_number {name} {
+    if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+        error "post: $name is not set to a number"
+    }
+    return $::env($name)
+}
+
+proc say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc table {name} {
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    return [measure::read_table [file join $folder $name]]
+}
+
+# CONVERT
+# One reading of a 1 MOhm sensor: convert.dat, ramps a reading as the argument.
+proc convert {ramps} {
+    set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
+    set data [table convert.dat]
+    set counts [measure::readings $data $level]
+    if {[llength $counts] != 1} {
+        error "post: convert ended [llength $counts] readings, not one"
+    }
+    set count [lindex $counts 0]
+    set ramp_us [expr {$count * $::clock_s / $ramps * 1e6}]
+    say count $count
+    say t_ramp_us $ramp_us
+    say r_read_kohm [expr {$ramp_us * 1e-6 / $::cint_f / 1e3}]
+    set times [measure::column $data time]
+    foreach flag {erro errs} name {err_open err_short} {
+        say $name [expr {[lindex [measure::column $data v($flag)] end] > $level}]
+    }
+}
+
+# SPAN
+# Readings in order, each given as OHMS:RAMPS; the first one's VDDA current too.
+proc span {args} {
+    set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
+    set data [table span.dat]
+    set counts [measure::readings $data $level]
+    if {[llength $counts] != [llength $args]} {
+        error "post: span ended [llength $counts] readings, not [llength $args]"
+    }
+    set worst 0.0
+    foreach count $counts reading $args {
+        lassign [split $reading :] ohms ramps
+        set ideal [expr {$ramps * $ohms * $::cint_f / $::clock_s}]
+        set error_pct [expr {($count - $ideal) / $ideal * 100.0}]
+        say count_[format %g [expr {$ohms / 1e3}]]k $count
+        say err_[format %g [expr {$ohms / 1e3}]]k_pct $error_pct
+        set worst [expr {max($worst, abs($error_pct))}]
+    }
+    say err_pct $worst
+    set times [measure::column $data time]
+    set begin [measure::first_after [measure::crossings $times [measure::column $data v(start)] $level rise] 0 "start"]
+    set end [measure::first_after [measure::crossings $times [measure::column $data v(done)] $level rise] $begin "done"]
+    say idd_ua [expr {abs([measure::average $times [measure::column $data i(vdda)] $begin $end]) * 1e6}]
+}
+
+# RIPPLE, SUPPLY
+# The first table is the reference; the shift is the worst of the others against it.
+proc shift {args} {
+    set level [expr {[env_number SIGNOFF_VDD] / 2.0}]
+    set ramps {}
+    foreach name $args {
+        lappend ramps [measure::ramp_window [table $name] $level]
+    }
+    foreach name $args ramp $ramps {
+        say t_[file rootname $name]_us [expr {$ramp * 1e6}]
+    }
+    say shift_pct [measure::worst_shift_pct [lindex $ramps 0] [lrange $ramps 1 end]]
+}
+
+# STABILITY
+# Loop gains of the stability bench's probes; each argument is PROBE:NAME:FIGURE,
+# and FIGURE is the worst phase margin of the probes that name it.
+proc stability {args} {
+    set voltages [table stability_v.dat]
+    set currents [table stability_i.dat]
+    set frequencies [measure::column $voltages frequency]
+    set worst [dict create]
+    foreach entry $args {
+        lassign [split $entry :] probe name figure
+        if {$figure eq ""} {
+            error "post: $entry is not PROBE:NAME:FIGURE"
+        }
+        set gains {}
+        foreach vr [measure::column $voltages real($probe)] vi [measure::column $voltages imag($probe)] \
+                cr [measure::column $currents real($probe)] ci [measure::column $currents imag($probe)] {
+            lappend gains [measure::loop_gain [list $vr $vi] [list $cr $ci]]
+        }
+        lassign [measure::phase_margin $frequencies $gains] ugf margin
+        say ${name}_pm_deg $margin
+        say ${name}_ugf_mhz [expr {$ugf / 1e6}]
+        if {![dict exists $worst $figure] || $margin < [dict get $worst $figure]} {
+            dict set worst $figure $margin
+        }
+    }
+    dict for {figure margin} $worst {
+        say $figure $margin
+    }
+}
+
+# STARTUP
+# The bias probe's current after each ramp's end plus SETTLE seconds, over the
+# operating point's. Arguments are TABLE:RAMP_END:SETTLE.
+proc startup {args} {
+    set reference [lindex [measure::column [table startup_op.dat] i(vpn)] 0]
+    say i_bias_ua [expr {abs($reference) * 1e6}]
+    if {$reference == 0} {
+        error "post: the bias probe carries no current at the operating point"
+    }
+    foreach entry $args {
+        lassign [split $entry :] name ramp_end settle
+        set data [table $name]
+        set current [measure::value_at [measure::column $data time] [measure::column $data i(vpn)] [expr {$ramp_end + $settle}]]
+        say start_ratio [expr {$current / $reference}]
+    }
+}
+
+# LEAKAGE
+# The worst magnitude of the currents in one operating-point table.
+proc leakage {name args} {
+    set data [table $name]
+    set worst 0.0
+    foreach column $args {
+        set current [expr {abs([lindex [measure::column $data $column] 0]) * 1e12}]
+        say ileak_[string map {( _ ) ""} $column]_pa $current
+        set worst [expr {max($worst, $current)}]
+    }
+    say ileak_pa $worst
+}
+
+set command [lindex $argv 0]
+if {$command ni {convert span shift stability startup leakage}} {
+    puts stderr "usage: post.tcl convert RAMPS | span OHMS:RAMPS ... | shift TABLE ... | stability PROBE:NAME:FIGURE ...\
+        | startup TABLE:RAMP_END:SETTLE ... | leakage TABLE COLUMN ..."
+    exit 2
+}
+if {[catch {$command {*}[lrange $argv 1 end]} message]} {
+    puts stderr "Error: $message"
+    exit 1
+}

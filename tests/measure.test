@@ -1,0 +1,150 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set post [file join [file dirname [file normalize [info script]]] .. scripts post.tcl]
+
+proc write_table {path header rows} {
+    set handle [open $path w]
+    puts $handle $header
+    foreach row $rows { puts $handle $row }
+    close $handle
+}
+
+# Runs post.tcl in a folder of its own; returns {exit-code output}.
+proc run_post {folder args} {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.8
+    set ::env(SIGNOFF_VDDD) 1.8
+    set code [catch {exec tclsh $::post {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+# CROSSINGS
+test crossing-rise "interpolated rising crossing" -body {
+    measure::crossings {0 1 2 3} {0 1 2 3} 1.5 rise
+} -result 1.5
+
+test crossing-fall-not-rise "a falling edge is not a rising one" -body {
+    list [measure::crossings {0 1 2} {2 0 2} 1 rise] [measure::crossings {0 1 2} {2 0 2} 1 fall]
+} -result {1.5 0.5}
+
+test crossing-bad-edge "an unknown edge fails" -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result "*rise or fall*"
+
+# RAMP WINDOW
+# cmp rises at 1.0 us (start), falls after sel rises at 2 us, rises again at 11.0 us (stop).
+proc window_table {} {
+    set rows {}
+    foreach t {0 0.9 1.0 1.1 2.0 2.01 2.1 2.2 10.9 11.0 11.1 12} \
+            cmp {0 0 0.9 1.8 1.8 1.8 1.8 0 0 0.9 1.8 1.8} \
+            sel {0 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8} {
+        lappend rows "[expr {$t * 1e-6}] $cmp $sel"
+    }
+    return $rows
+}
+
+test window-known "ramp between the start and stop crossings" -body {
+    write_table [file join [temporaryDirectory] w.dat] " time v(cmp) v(sel)" [window_table]
+    format %.4f [expr {[measure::ramp_window [measure::read_table [file join [temporaryDirectory] w.dat]] 0.9] * 1e6}]
+} -result 10.0000
+
+test window-no-stop "a missing stop crossing fails" -body {
+    write_table [file join [temporaryDirectory] w2.dat] " time v(cmp) v(sel)" [lrange [window_table] 0 8]
+    measure::ramp_window [measure::read_table [file join [temporaryDirectory] w2.dat]] 0.9
+} -returnCodes error -match glob -result "*no stop crossing*"
+
+# SHIFT
+test shift-both-orders "worst shift, larger one first or last" -body {
+    list [format %.3f [measure::worst_shift_pct 10.0 {10.2 9.9}]] [format %.3f [measure::worst_shift_pct 10.0 {9.9 10.2}]]
+} -result {2.000 2.000}
+
+test shift-sign "a shorter ramp counts as much as a longer one" -body {
+    format %.3f [measure::worst_shift_pct 10.0 {9.7}]
+} -result 3.000
+
+# TABLES
+test table-missing "a missing table fails" -body {
+    measure::read_table [file join [temporaryDirectory] none.dat]
+} -returnCodes error -match glob -result "*no table*"
+
+test table-garbled "a garbled value fails" -body {
+    write_table [file join [temporaryDirectory] g.dat] " time v(cmp)" {"0 0" "1e-6 nan?"}
+    measure::read_table [file join [temporaryDirectory] g.dat]
+} -returnCodes error -match glob -result "*is no number*"
+
+test table-short-row "a short row fails" -body {
+    write_table [file join [temporaryDirectory] s.dat] " time v(cmp) v(sel)" {"0 0 0" "1e-6 1"}
+    measure::read_table [file join [temporaryDirectory] s.dat]
+} -returnCodes error -match glob -result "*has 2 values*"
+
+# AVERAGE
+test average-known "mean of a ramp over part of it" -body {
+    measure::average {0 1 2 3 4} {0 1 2 3 4} 1 3
+} -result 2.0
+
+# LOOP GAIN
+# T(f) = 100 / (1 + j f / 1 kHz): crossover near 99.995 kHz with 90.6 degrees of margin.
+# B and C are built from T for a probe into a gate (Ti infinite, so C = 0 and B = T / (1 + T)).
+proc single_pole {} {
+    set frequencies {}
+    set gains {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set f [expr {10.0 ** (2 + $k / 10.0)}]
+        set t [list [expr {100.0 / (1 + ($f / 1e3) ** 2)}] [expr {-100.0 * ($f / 1e3) / (1 + ($f / 1e3) ** 2)}]]
+        set b [measure::cdiv $t [list [expr {1 + [lindex $t 0]}] [lindex $t 1]]]
+        lappend frequencies $f
+        lappend gains [measure::loop_gain $b {0 0}]
+    }
+    return [list $frequencies $gains]
+}
+
+test loop-gain-toy "Tian's T from B and C of a resistive loop" -body {
+    # B and C as ngspice gave them at DC for a -100 amplifier, 1 kOhm out, 10 kOhm in
+    format %.1f [lindex [measure::loop_gain {0.9901088 0} {9.891197e-4 0}] 0]
+} -result 90.9
+
+test phase-margin-single-pole "single pole: 90 degrees and 100 kHz" -body {
+    lassign [single_pole] frequencies gains
+    lassign [measure::phase_margin $frequencies $gains] ugf margin
+    list [format %.0f [expr {$ugf / 1e3}]] [format %.0f $margin]
+} -result {100 91}
+
+test phase-margin-sign "an inverted loop has no margin" -body {
+    lassign [single_pole] frequencies gains
+    set inverted {}
+    foreach gain $gains { lappend inverted [list [expr {-[lindex $gain 0]}] [expr {-[lindex $gain 1]}]] }
+    lassign [measure::phase_margin $frequencies $inverted] ugf margin
+    expr {abs($margin) > 170 ? "none" : $margin}
+} -result none
+
+test phase-margin-no-crossing "a loop gain below 1 fails" -body {
+    measure::phase_margin {1 10} {{0.5 0} {0.4 0}}
+} -returnCodes error -match glob -result "*never falls through 1*"
+
+# POST
+test post-convert "count and ramp time from the bits" -body {
+    set folder [makeDirectory convert]
+    # done rises at 20 us with the count at 1000 (1 mV); err flags low
+    write_table [file join $folder convert.dat] " time v(done) v(count) v(erro) v(errs)" \
+        {"0 0 0 0 0" "20e-6 0 1e-3 0 0" "20.001e-6 1.8 1e-3 0 0" "21e-6 1.8 1e-3 0 0"}
+    lindex [run_post $folder convert 2] 1
+} -result "count = 1000\nt_ramp_us = 10\nr_read_kohm = 1000\nerr_open = 0\nerr_short = 0"
+
+test post-convert-no-done "a reading that never ends fails" -body {
+    set folder [makeDirectory convert2]
+    write_table [file join $folder convert.dat] " time v(done) v(count) v(erro) v(errs)" {"0 0 0 0 0" "21e-6 0 1e-3 0 0"}
+    lindex [run_post $folder convert 2] 0
+} -result 1
+
+test post-unknown "an unknown bench fails" -body {
+    lindex [run_post [temporaryDirectory] nobench] 0
+} -result 1
+
+removeFile w.dat
+removeFile w2.dat
+removeFile g.dat
+removeFile s.dat
+cleanupTests
