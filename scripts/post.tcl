@@ -55,8 +55,9 @@ proc span {args} {
         lassign [split $reading :] ohms ramps
         set ideal [expr {$ramps * $ohms * $::cint_f / $::clock_s}]
         set error_pct [expr {($count - $ideal) / $ideal * 100.0}]
-        say count_[format %g [expr {$ohms / 1e3}]]k $count
-        say err_[format %g [expr {$ohms / 1e3}]]k_pct $error_pct
+        set label [expr {$ohms >= 1e6 ? "[format %g [expr {$ohms / 1e6}]]meg" : "[format %g [expr {$ohms / 1e3}]]k"}]
+        say count_$label $count
+        say err_${label}_pct $error_pct
         set worst [expr {max($worst, abs($error_pct))}]
     }
     say err_pct $worst
@@ -140,10 +141,35 @@ proc leakage {name args} {
     say ileak_pa $worst
 }
 
+# SENSOR FAULTS
+# Flags after each reading, in order, each expected as err_open err_short (1 or 0).
+# Arguments are NAME:OPEN:SHORT.
+proc flags {args} {
+    set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
+    set data [table sensorfault.dat]
+    set times [measure::column $data time]
+    set ends [measure::crossings $times [measure::column $data v(done)] $level rise]
+    if {[llength $ends] != [llength $args]} {
+        error "post: [llength $ends] readings ended, not [llength $args]"
+    }
+    set wrong 0
+    foreach instant $ends entry $args {
+        lassign [split $entry :] name open short
+        set sample [expr {$instant + 30e-9}]
+        foreach flag {erro errs} expected [list $open $short] figure {err_open err_short} {
+            set value [expr {[measure::value_at $times [measure::column $data v($flag)] $sample] > $level}]
+            say ${name}_$figure $value
+            incr wrong [expr {$value != $expected}]
+        }
+    }
+    say misread_flags $wrong
+}
+
 set command [lindex $argv 0]
-if {$command ni {convert span shift stability startup leakage}} {
+if {$command ni {convert span shift stability startup leakage flags}} {
     puts stderr "usage: post.tcl convert RAMPS | span OHMS:RAMPS ... | shift TABLE ... | stability PROBE:NAME:FIGURE ...\
-        | startup TABLE:RAMP_END:SETTLE ... | leakage TABLE COLUMN ..."
+        | startup TABLE:RAMP_END:SETTLE ... | leakage TABLE COLUMN ...\
+        | flags NAME:OPEN:SHORT ..."
     exit 2
 }
 if {[catch {$command {*}[lrange $argv 1 end]} message]} {

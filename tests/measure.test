@@ -139,6 +139,53 @@ test post-convert-no-done "a reading that never ends fails" -body {
     lindex [run_post $folder convert 2] 0
 } -result 1
 
+test post-span "error against N R C over the clock period, both readings" -body {
+    set folder [makeDirectory span]
+    # 100 kOhm x 4: ideal 200 clocks, read 202 (+1%); 20 MOhm x 1: ideal 10000, read 9950 (-0.5%)
+    write_table [file join $folder span.dat] " time v(done) v(count) v(start) i(vdda)" \
+        {"0 0 0 0 -1e-4" "1e-6 0 0 1.8 -1e-4" "9e-6 0 202e-6 1.8 -1e-4" "9.001e-6 1.8 202e-6 0 -1e-4" "19.9e-6 1.8 202e-6 0 -1e-4" "20e-6 0 0 0 -1e-4"
+         "240e-6 0 9950e-6 0 -1e-4" "240.001e-6 1.8 9950e-6 0 -1e-4" "241e-6 1.8 9950e-6 0 -1e-4"}
+    lindex [run_post $folder span 100e3:4 20e6:1] 1
+} -result "count_100k = 202\nerr_100k_pct = 1\ncount_20meg = 9950\nerr_20meg_pct = -0.5\nerr_pct = 1\nidd_ua = 100"
+
+test post-shift-orders "worst ramp shift whichever table holds it" -body {
+    set folder [makeDirectory shift]
+    foreach name {a b c} stop {11.0 11.05 10.98} {
+        set rows {}
+        foreach t [list 0 0.9 1.0 1.1 2.0 2.01 2.1 2.2 [expr {$stop - 0.1}] $stop [expr {$stop + 0.1}] 12] \
+                cmp {0 0 0.9 1.8 1.8 1.8 1.8 0 0 0.9 1.8 1.8} sel {0 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8} {
+            lappend rows "[expr {$t * 1e-6}] $cmp $sel"
+        }
+        write_table [file join $folder $name.dat] " time v(cmp) v(sel)" $rows
+    }
+    list [lindex [run_post $folder shift a.dat b.dat c.dat] 1] [lindex [split [lindex [run_post $folder shift a.dat c.dat b.dat] 1] \n] end]
+} -result "{t_a_us = 10\nt_b_us = 10.05\nt_c_us = 9.98\nshift_pct = 0.5} {shift_pct = 0.5}"
+
+test post-flags "wrong flags are counted" -body {
+    set folder [makeDirectory flags]
+    write_table [file join $folder sensorfault.dat] " time v(done) v(erro) v(errs)" \
+        {"0 0 0 0" "5e-6 0 0 1.8" "5.001e-6 1.8 0 1.8" "10e-6 0 0 0" "20e-6 0 0 0" "20.001e-6 1.8 0 0" "21e-6 1.8 0 0"}
+    lindex [run_post $folder flags shorted:0:1 open:1:0] 1
+} -result "shorted_err_open = 0\nshorted_err_short = 1\nopen_err_open = 0\nopen_err_short = 0\nmisread_flags = 1"
+
+test post-leakage-orders "worst leakage whichever source carries it" -body {
+    set folder [makeDirectory leakage]
+    write_table [file join $folder leakage.dat] " i(va) i(vb)" {"3e-12 -5e-12"}
+    list [lindex [split [lindex [run_post $folder leakage leakage.dat i(va) i(vb)] 1] \n] end] \
+         [lindex [split [lindex [run_post $folder leakage leakage.dat i(vb) i(va)] 1] \n] end]
+} -result {{ileak_pa = 5} {ileak_pa = 5}}
+
+test post-startup "current after the ramp over the operating point's" -body {
+    set folder [makeDirectory startup]
+    write_table [file join $folder startup_op.dat] " i(vpn)" {"-1e-6"}
+    write_table [file join $folder fast.dat] " time i(vpn)" {"0 0" "1e-6 -0.5e-6" "20e-6 -0.96e-6" "22e-6 -0.98e-6" "30e-6 -0.99e-6"}
+    lindex [run_post $folder startup fast.dat:1e-6:20e-6] 1
+} -result "i_bias_ua = 1\nstart_ratio = 0.97"
+
+test post-stability-missing "a missing table fails" -body {
+    lindex [run_post [makeDirectory stability] stability i1:int:pm_deg] 0
+} -result 1
+
 test post-unknown "an unknown bench fails" -body {
     lindex [run_post [temporaryDirectory] nobench] 0
 } -result 1

@@ -1,0 +1,40 @@
+felt sensorfault: a shorted sensor, then an open one, read by the whole circuit and its controller
+.include ../spice/felt.spice
+.include felt_io.spice
+
+.param vdd=1.8 vddd=1.8
+
+* SUPPLIES AND REFERENCE
+vdda  VDDA 0 {vdd}
+vdddd VDDD 0 {vddd}
+vref  vref_s 0 1.25
+rref  vref_s VREF 1k
+
+* SENSOR: shorted until 10 us, then open
+sshort SNS_DRV SNS_IN pick 0 swsensor
+.model swsensor sw vt=0.5 vh=0.1 ron=1m roff=1e15
+vpick  pick 0 pwl(0 1 10u 1 10.01u 0)
+csd    SNS_DRV 0 10p
+csi    SNS_IN 0 10p
+
+xdut VDDA 0 VREF SNS_DRV SNS_IN RST DLY1 DLY0 SEL CMP felt
+
+* CONTROLLER: one ramp a reading
+vrstn RSTN  0 pwl(0 0 200n 0 201n {vddd})
+vstrt START 0 pwl(0 0 1u 0 1.001u {vddd} 1.1u {vddd} 1.101u 0 12u 0 12.001u {vddd} 12.1u {vddd} 12.101u 0)
+vnr5 NR5 0 0
+vnr4 NR4 0 0
+vnr3 NR3 0 0
+vnr2 NR2 0 0
+vnr1 NR1 0 0
+vnr0 NR0 0 0
+xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE ERRO ERRS COUNT bench_ctrl
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(DONE) v(ERRO) v(ERRS)
+tran 20n 1.33m
+wrdata sensorfault.dat v(DONE) v(ERRO) v(ERRS)
+.endc
+.end
