@@ -29,10 +29,12 @@ vnr0 NR0 0 {vddd}
 xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE ERRO ERRS COUNT bench_ctrl
 
 .control
+* A step of at most 1 ns, the controller's time unit, so that no rejected step takes
+* ngspice back behind the time that Icarus has reached.
 set wr_singlescale
 set wr_vecnames
 save v(DONE) v(COUNT) v(ERRO) v(ERRS)
-tran 2n 30u
+tran 2n 30u 0 1n
 wrdata convert.dat v(DONE) v(COUNT) v(ERRO) v(ERRS)
 .endc
 .end

@@ -36,10 +36,12 @@ vnr0 NR0 0 pwl(0 {vddd} 14u {vddd} 14.001u 0)
 xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE ERRO ERRS COUNT bench_ctrl
 
 .control
+* A step of at most 1 ns, the controller's time unit, so that no rejected step takes
+* ngspice back behind the time that Icarus has reached.
 set wr_singlescale
 set wr_vecnames
-save v(DONE) v(COUNT) v(START) i(vdda)
-tran 5n 250u
-wrdata span.dat v(DONE) v(COUNT) v(START) i(vdda)
+save v(DONE) v(COUNT) v(START) v(RST) v(CMP) i(vdda)
+tran 5n 250u 0 1n
+wrdata span.dat v(DONE) v(COUNT) v(START) v(RST) v(CMP) i(vdda)
 .endc
 .end

@@ -1,5 +1,5 @@
 // Ramp sequencer and window counter of the felt resistance-to-time converter.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module felt_ctrl #(
     parameter int RESET_CLOCKS = 16,         // least integrator reset

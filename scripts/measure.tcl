@@ -14,7 +14,6 @@ proc measure::read_table {path} {
     }
     set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
     set width [llength $names]
-    set columns [lrepeat $width {}]
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
@@ -22,17 +21,20 @@ proc measure::read_table {path} {
         if {[llength $values] != $width} {
             error "measure: $path line $row has [llength $values] values, not $width"
         }
-        for {set i 0} {$i < $width} {incr i} {
-            set value [lindex $values $i]
+        set i 0
+        foreach value $values {
             if {![string is double -strict $value]} {
                 error "measure: $path line $row: '$value' is no number"
             }
-            lset columns $i [linsert [lindex $columns $i] end $value]
+            lappend columns($i) $value
+            incr i
         }
     }
     set table [dict create]
-    foreach name $names column $columns {
-        dict set table $name $column
+    set i 0
+    foreach name $names {
+        dict set table $name $columns($i)
+        incr i
     }
     return $table
 }

@@ -57,7 +57,7 @@ proc span {args} {
         set error_pct [expr {($count - $ideal) / $ideal * 100.0}]
         set label [expr {$ohms >= 1e6 ? "[format %g [expr {$ohms / 1e6}]]meg" : "[format %g [expr {$ohms / 1e3}]]k"}]
         say count_$label $count
-        say err_${label}_pct $error_pct
+        say err_${label}_pct [expr {abs($error_pct)}]
         set worst [expr {max($worst, abs($error_pct))}]
     }
     say err_pct $worst
@@ -65,6 +65,16 @@ proc span {args} {
     set begin [measure::first_after [measure::crossings $times [measure::column $data v(start)] $level rise] 0 "start"]
     set end [measure::first_after [measure::crossings $times [measure::column $data v(done)] $level rise] $begin "done"]
     say idd_ua [expr {abs([measure::average $times [measure::column $data i(vdda)] $begin $end]) * 1e6}]
+
+    # Releases while the comparator is still high from the last stop crossing.
+    set analog [expr {[env_number SIGNOFF_VDD] / 2.0}]
+    set early 0
+    set releases [measure::crossings $times [measure::column $data v(rst)] $analog fall]
+    foreach instant $releases {
+        incr early [expr {[measure::value_at $times [measure::column $data v(cmp)] $instant] > $analog}]
+    }
+    say releases [llength $releases]
+    say early_releases $early
 }
 
 # RIPPLE, SUPPLY

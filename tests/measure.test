@@ -142,11 +142,13 @@ test post-convert-no-done "a reading that never ends fails" -body {
 test post-span "error against N R C over the clock period, both readings" -body {
     set folder [makeDirectory span]
     # 100 kOhm x 4: ideal 200 clocks, read 202 (+1%); 20 MOhm x 1: ideal 10000, read 9950 (-0.5%)
-    write_table [file join $folder span.dat] " time v(done) v(count) v(start) i(vdda)" \
-        {"0 0 0 0 -1e-4" "1e-6 0 0 1.8 -1e-4" "9e-6 0 202e-6 1.8 -1e-4" "9.001e-6 1.8 202e-6 0 -1e-4" "19.9e-6 1.8 202e-6 0 -1e-4" "20e-6 0 0 0 -1e-4"
-         "240e-6 0 9950e-6 0 -1e-4" "240.001e-6 1.8 9950e-6 0 -1e-4" "241e-6 1.8 9950e-6 0 -1e-4"}
+    # two releases: at 2 us with the comparator low, at 30 us with it still high
+    write_table [file join $folder span.dat] " time v(done) v(count) v(start) v(rst) v(cmp) i(vdda)" \
+        {"0 0 0 0 1.8 0 -1e-4" "1e-6 0 0 1.8 1.8 0 -1e-4" "2e-6 0 0 1.8 0 0 -1e-4" "9e-6 0 202e-6 1.8 0 0 -1e-4"
+         "9.001e-6 1.8 202e-6 0 1.8 1.8 -1e-4" "19.9e-6 1.8 202e-6 0 1.8 1.8 -1e-4" "20e-6 0 0 0 1.8 1.8 -1e-4"
+         "30e-6 0 0 0 0 1.8 -1e-4" "240e-6 0 9950e-6 0 0 0 -1e-4" "240.001e-6 1.8 9950e-6 0 0 0 -1e-4" "241e-6 1.8 9950e-6 0 0 0 -1e-4"}
     lindex [run_post $folder span 100e3:4 20e6:1] 1
-} -result "count_100k = 202\nerr_100k_pct = 1\ncount_20meg = 9950\nerr_20meg_pct = -0.5\nerr_pct = 1\nidd_ua = 100"
+} -result "count_100k = 202\nerr_100k_pct = 1\ncount_20meg = 9950\nerr_20meg_pct = 0.5\nerr_pct = 1\nidd_ua = 100\nreleases = 2\nearly_releases = 1"
 
 test post-shift-orders "worst ramp shift whichever table holds it" -body {
     set folder [makeDirectory shift]

@@ -1,5 +1,5 @@
 // felt_ctrl for ngspice's d_cosim, every port a single bit.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // Icarus's d_cosim shim here drops the events of vector ports, so each bit is a
 // port of its own, in the order that the deck's d_cosim instance lists them.

@@ -1,5 +1,5 @@
 // Self-checking bench of felt_ctrl around a behavioural comparator.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module felt_ctrl_tb;
 

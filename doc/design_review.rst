@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit was drawn, and a second review
+of the plan and the specification followed. Each case below held for the plan as it
+stood. The table gives the failing case, its severity, the fix, and the test or run
+that covers it. Where that test is not built yet, the case stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Two release phases at 100 kOhm over 32 ramps give half-clock steps, up to
+       1.0% of reading after the trim.
+     - Binding row missed
+     - Eight start phases: the rising or the falling clock edge, then 0 to 3 taps of
+       about 2.5 ns in ``felt_rst``, stepped every ramp.
+     - ``tests/ctrl`` checks the release edge and tap of each of eight ramps;
+       ``rst_delay`` block bench prints the taps. The model's ``err_pct`` on a fine
+       R grid is pending (model not built yet).
+   * - R2
+     - The reset switch's pedestal (I times Ron) and the comparator delay drift by
+       0.5% to 0.9% of a 100 kOhm reading over temperature and supply.
+     - Binding row missed
+     - The ramp is timed between two ladder taps (VSTART, VSTOP) by one comparator
+       whose reference ``felt_refsel`` switches, so pedestal, release instant, lag,
+       offset and delay cancel to first order.
+     - ``supply`` and ``ripple`` rows. The run with the switch at half width is
+       pending (not built yet).
+   * - R3
+     - A model bench that simulates blocks only at the corner's own temperature and
+       supply cannot show a trim held over temperature and supply.
+     - Row unmeasurable
+     - At each process the model bench simulates its blocks at 27 C and 1.8 V and at
+       the four temperature and supply extremes.
+     - Pending: the model bench is not built yet.
+   * - R4
+     - The loops lay wholly inside cells, so no probe could break them, and with the
+       switch open the operating point put OUT at a rail.
+     - Row unmeasurable
+     - ``felt_core`` and ``felt_buf`` keep INN as a port, joined one level up. The
+       stability bench sets OUT by a DC servo current into SNS_IN across 1 GOhm.
+     - ``stability`` bench: ``integrator_pm``, ``buffer_pm``,
+       ``integrator_reset_pm``.
+   * - R5
+     - A 20 MHz OTA with 55 degrees needed about 68 uA against 50 uA booked.
+     - Budget
+     - With R2 the lag cancels, so a unity GBW near 10 MHz serves; 45 uA booked.
+     - ``stability`` bench, ``span.idd_ua``.
+   * - R6
+     - The buffer's lvt pair at 0.2 V leaves saturation at ff_hot.
+     - Binding row at risk
+     - A standard-Vt pfet_01v8 pair.
+     - ``make opcheck`` prints each signal-path device's saturation margin at
+       ss_cold and ff_hot; ``supply`` row.
+   * - R7
+     - At 20 MOhm the buffer's output stage carried 25 nA, so its pole fell 200:1.
+     - Binding row missed
+     - Class A with at least 5 uA standing current.
+     - ``buffer_pm`` at 100 kOhm and 20 MOhm.
+   * - R8
+     - A shorted sensor read as 25 to 70 kOhm.
+     - Wrong reading
+     - ``err_short`` below 32 clocks or when the integrator cannot be reset;
+       ``err_open`` with no start crossing, or a window, within 2^16 clocks.
+     - ``tests/ctrl``; ``sensor_faults`` row (``sensorfault`` bench at ss_cold and
+       ff_hot).
+   * - S1
+     - A comparator output still high from the last stop crossing outlasts the
+       16-clock reset, so the next ramp starts at once and reads about 10% long at
+       100 kOhm.
+     - Wrong reading within the rows' limits
+     - The controller holds the reset for at least 16 clocks and until the
+       synchronised comparator reads low; a reset that never sees it low ends the
+       reading with ``err_short`` after 256 clocks.
+     - ``tests/ctrl`` (slow comparator recovery, comparator stuck high);
+       ``restart_100k`` row (``span`` at 100 kOhm over four ramps).
