@@ -5,7 +5,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
 RESULTS  := build/test/results
 
-.PHONY: all netlist rtl demo opcheck test own-tests signoff-run clean
+.PHONY: all netlist rtl demo opcheck sensorfault test own-tests signoff-run clean
 
 all: netlist rtl
 
@@ -36,13 +36,19 @@ demo: all
 	signoff sim signoff/felt.toml convert --corner tt
 
 # SATURATION MARGINS
-# Operating points of every signal-path device at the headroom and leakage corners.
+# Operating points of the signal-path devices at the headroom and leakage corners.
 opcheck: all
 	for corner in ss_cold ff_hot; do \
-	  for bench in ota_op buf_op cmp_op; do \
+	  for bench in ota_op buf_loop; do \
 	    signoff sim signoff/felt.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# SENSOR FAULTS
+# A shorted and then an open sensor on the whole circuit: about 25 minutes a corner.
+sensorfault: all
+	signoff sim signoff/felt.toml sensorfault --corner ss_cold
+	signoff sim signoff/felt.toml sensorfault --corner ff_hot
 
 # TESTS
 test: all

@@ -2,11 +2,11 @@ felt startup: bias current after VDDA ramps from 0 V in 1 us and in 1 ms, over i
 .include ../spice/felt_core.spice
 .include felt_io.spice
 
-.param vdd=1.8 vstart=1.8 ramp=1u
+.param vdd=1.8 vstart=1 ramp=1u
 
 * SUPPLY
-* vstart = vdd gives the operating point at full supply; the ramps start from 0 V.
-vdda VDDA 0 pwl(0 {vstart} {ramp} {vdd})
+* vstart = 1 gives the operating point at full supply; the ramps start from 0 V.
+vdda VDDA 0 pwl(0 {vstart*vdd} {ramp} {vdd})
 vref vref_s 0 1.25
 rref vref_s VREF 1k
 

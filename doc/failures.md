@@ -37,3 +37,52 @@ INP the mirror's output side.
 With an L=2 input pair the buffer's output moved 0.2 mV between 25 nA and 5 uA of
 sensor current, from too little first-stage gain. An L=4 pair (W=20), W=6/L=6 mirror
 and output units and 12 uA of standing current bring it to 0.067 to 0.101 mV.
+
+## Reset switch closed while RST was low
+The first `felt_rst` drove its NMOS gate with the inverse of the release signal, so the
+switch was closed while RST was low. The leakage bench read 255 uA and the Ron bench
+2.5 GOhm. The driver chain is now ordered so that the NMOS gate follows RST.
+
+## OTA gain
+The first `felt_ota` reached 71 dB, limited by the output conductance of an L=1 pair and
+of the second stage. A 3 x 20/2.5 pair, an L=3 mirror and an lvt cascode on NB above
+the second-stage NMOS give at least 82 dB at every corner. The cascode first had 5 mV
+of saturation margin at ff_hot; four cascode devices in parallel give 39 mV.
+
+## Reset switch resistance spread
+An lvt NMOS alone gave Ron from 1.0 kOhm (ff_hot) to 2.45 kOhm (ss_cold), outside
+1 to 2 kOhm. A wider NMOS with about 0.7 kOhm of res_high_po in series gives 1.08 to
+1.71 kOhm.
+
+## Comparator hysteresis from a latch
+Cross-coupled lvt loads at L=0.5 gave 0.025 mV of hysteresis, because the loads' output
+conductance cancels the latch's extra gain. At L=1 or 2 it worked but moved from 1 to
+9 mV over corners for a 5% width step, and the long loads put about 1 pF on the first
+stage (84 ns delay, 3.5 ns between the two thresholds). The hysteresis now comes from
+a small NB current steered to one side of the first stage by the output state, with a
+half-strength cross pair for gain only: 2.2 to 5.0 mV, 15 to 22 ns delay, and 0.6 to
+0.8 ns between the thresholds. A hysteresis current from PB through standard-Vt
+switches had moved 3.3 to 8 mV over corners before the NB sink replaced it.
+
+## Comparator offset and tail headroom
+A 3 to 5 mV systematic offset came from a drain-voltage mismatch in the second stage;
+an L=2 NMOS mirror and a first inverter skewed low bring it to 0.4 to 1.6 mV. The tail
+had 0.164 V at ss_cold with INN at 0.75 V; a wider pair (2 x 20/1 a side) at 6 uA gives
+it 0.213 V.
+
+## Time reversal in the co-simulation
+The 20 MOhm reading of the span bench and the shorted sensor at ss_cold ended with
+"time reversal in Icarus Shim VPI": ngspice rejected an analog step after Icarus had
+already run to its end, at a reset that follows a stop crossing. The controller's time
+unit and precision are now 1 ns, and the co-simulated benches hold the step to 1 ns,
+so that a rejected step never goes back more than one Icarus tick.
+
+## Integrator lag reaches the sensor
+The span bench read 100 kOhm 4% to 5% long at tt. During a ramp the OTA's input must
+carry the ramp's slope over its unity-gain angular frequency, about 15 mV at 100 kOhm,
+so the summing node sits that far below VG and the sensor sees less than 0.5 V. The
+ramp time is R C plus 1 over that angular frequency, a fixed 40 to 50 ns that the
+two-point trim removes but whose drift with the OTA's bandwidth over temperature and
+supply stays in the trimmed error. The plan had taken the lag to cancel between the
+two crossings, which holds for the timing but not for the sensor's voltage. It is open:
+the trimmed-error budget must carry it, or the OTA's bandwidth must rise.
