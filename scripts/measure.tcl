@@ -189,30 +189,33 @@ proc measure::loop_gain {b c} {
 }
 
 # Unity-gain frequency and phase margin of a loop gain given point by point. The
-# phase is followed continuously from the first frequency, where a stable loop's
-# gain is positive.
+# loop must feed back negatively at the first frequency (phase within 90 degrees of
+# zero). The margin is 180 less the magnitude of the phase at the crossover, taken
+# within one turn, since an integrator's loop gain with a DC path can turn past
+# 180 degrees at high gain below the crossover.
 proc measure::phase_margin {frequencies gains} {
-    set last_phase ""
     set previous {}
     foreach f $frequencies gain $gains {
         lassign $gain re im
         set magnitude [expr {hypot($re, $im)}]
         set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {$last_phase ne ""} {
-            while {$phase - $last_phase > 180} { set phase [expr {$phase - 360}] }
-            while {$phase - $last_phase < -180} { set phase [expr {$phase + 360}] }
-        }
         if {$magnitude <= 0} {
             error "measure: loop gain is zero at $f Hz"
+        }
+        if {![llength $previous] && abs($phase) > 90.0} {
+            error "measure: the loop gain's phase is [format %.0f $phase] degrees at $f Hz: the loop does not feed back negatively"
         }
         if {[llength $previous] && [lindex $previous 1] >= 1.0 && $magnitude < 1.0} {
             lassign $previous f0 m0 p0
             set share [expr {log($m0) / (log($m0) - log($magnitude))}]
             set ugf [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
-            return [list $ugf [expr {180.0 + $p0 + $share * ($phase - $p0)}]]
+            set step [expr {$phase - $p0}]
+            set step [expr {$step - 360.0 * round($step / 360.0)}]
+            set crossing [expr {$p0 + $share * $step}]
+            set crossing [expr {$crossing - 360.0 * round($crossing / 360.0)}]
+            return [list $ugf [expr {180.0 - abs($crossing)}]]
         }
         set previous [list $f $magnitude $phase]
-        set last_phase $phase
     }
     error "measure: the loop gain never falls through 1"
 }

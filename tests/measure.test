@@ -112,13 +112,29 @@ test phase-margin-single-pole "single pole: 90 degrees and 100 kHz" -body {
     list [format %.0f [expr {$ugf / 1e3}]] [format %.0f $margin]
 } -result {100 91}
 
-test phase-margin-sign "an inverted loop has no margin" -body {
+test phase-margin-sign "an inverted loop fails" -body {
     lassign [single_pole] frequencies gains
     set inverted {}
     foreach gain $gains { lappend inverted [list [expr {-[lindex $gain 0]}] [expr {-[lindex $gain 1]}]] }
-    lassign [measure::phase_margin $frequencies $inverted] ugf margin
-    expr {abs($margin) > 170 ? "none" : $margin}
-} -result none
+    measure::phase_margin $frequencies $inverted
+} -returnCodes error -match glob -result "*does not feed back negatively*"
+
+# A loop gain that turns from +30 degrees through +180 at a gain of 100 and crosses
+# 1 at +260 degrees (that is -100): 80 degrees of margin.
+test phase-margin-past-180 "phase turned past 180 degrees below the crossover" -body {
+    set frequencies {}
+    set gains {}
+    foreach f {10 100 1e3 1e4 1e5 1e6 1e7} magnitude {2 10 100 100 10 2 0.5} phase {30 90 150 190 230 250 270} {
+        lappend frequencies $f
+        lappend gains [list [expr {$magnitude * cos($phase * acos(-1) / 180)}] [expr {$magnitude * sin($phase * acos(-1) / 180)}]]
+    }
+    format %.1f [lindex [measure::phase_margin $frequencies $gains] 1]
+} -result 80.0
+
+test phase-margin-lag "a lagging loop: 180 less the lag at the crossover" -body {
+    # 2 at -90 degrees, then 0.5 at -130: the crossover lies halfway, at -110
+    format %.1f [lindex [measure::phase_margin {1 10 100} {{10 0} {0 -2} {-0.3213938 -0.3830222}}] 1]
+} -result 70.0
 
 test phase-margin-no-crossing "a loop gain below 1 fails" -body {
     measure::phase_margin {1 10} {{0.5 0} {0.4 0}}

@@ -78,11 +78,27 @@ unit and precision are now 1 ns, and the co-simulated benches hold the step to 1
 so that a rejected step never goes back more than one Icarus tick.
 
 ## Integrator lag reaches the sensor
-The span bench read 100 kOhm 4% to 5% long at tt. During a ramp the OTA's input must
-carry the ramp's slope over its unity-gain angular frequency, about 15 mV at 100 kOhm,
-so the summing node sits that far below VG and the sensor sees less than 0.5 V. The
-ramp time is R C plus 1 over that angular frequency, a fixed 40 to 50 ns that the
-two-point trim removes but whose drift with the OTA's bandwidth over temperature and
-supply stays in the trimmed error. The plan had taken the lag to cancel between the
-two crossings, which holds for the timing but not for the sensor's voltage. It is open:
-the trimmed-error budget must carry it, or the OTA's bandwidth must rise.
+The span bench read 100 kOhm 4% long at tt. During a ramp the OTA's input must carry
+the ramp's slope over its unity-gain angular frequency, about 16 mV at 100 kOhm with
+the first OTA (about 5 MHz), so the summing node sat that far below VG and the sensor
+saw less than 0.5 V. The ramp time is then R C plus one over that angular frequency,
+a fixed 45 ns that the two-point trim removes but whose drift with the OTA's bandwidth
+over temperature and supply stays in the trimmed error. The plan had taken the lag to
+cancel between the two crossings, which holds for the timing but not for the sensor's
+voltage. The OTA now reaches about 20 MHz: more tail current and input pair, a second
+stage of four 10/0.5 devices with less gate capacitance, a 1.0 pF Miller capacitor with
+an 18 kOhm nulling resistor, and a doubled mirror that also takes its systematic offset
+from about 1 mV to under 0.4 mV. The summing node now sits 3.5 to 4.2 mV low at
+100 kOhm (`ota_ramp` block bench), the OTA draws 62 uA at tt, and the span bench reads
+100 kOhm to 0.0%. The integrator's phase margin fell from 92 to 72 degrees at worst,
+and in reset from 61 to 59, both still above their rows.
+
+## Phase margin read past a full turn
+With the faster OTA the stability bench printed 440 degrees for the integrator at
+OUT = 0.75 V. That loop gain, with its 1 GOhm DC path, turns from +30 degrees through
++180 at a gain of about 400 near 40 kHz and crosses 1 at -100 degrees; the
+measurement had followed the phase continuously from 10 Hz. The margin is now 180
+less the crossover phase taken within one turn, after a check that the loop feeds back
+negatively at the lowest frequency: 80 degrees there. The turn past 180 degrees at high
+gain appears only at OUT = 0.75 V; the whole-circuit transients (convert, span) show
+no ringing at any corner, but the cause of that mid-band phase lead is not yet found.
