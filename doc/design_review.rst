@@ -52,8 +52,11 @@ that covers it. Where that test is not built yet, the case stands in
    * - R5
      - A 20 MHz OTA with 55 degrees needed about 68 uA against 50 uA booked.
      - Budget
-     - With R2 the lag cancels, so a unity GBW near 10 MHz serves; 45 uA booked.
-     - ``stability`` bench, ``span.idd_ua``.
+     - With R2 the lag cancels in the timing, so a unity GBW near 10 MHz was booked at
+       45 uA. Simulation later showed that the lag still costs the sensor voltage (see
+       ``doc/failures.md``), so the OTA now reaches about 20 MHz at 62 uA; the whole
+       circuit draws 91 uA at tt.
+     - ``stability`` bench, ``span.idd_ua``, ``ota_ramp`` block bench.
    * - R6
      - The buffer's lvt pair at 0.2 V leaves saturation at ff_hot.
      - Binding row at risk
