@@ -35,7 +35,6 @@ proc convert {ramps} {
     say count $count
     say t_ramp_us $ramp_us
     say r_read_kohm [expr {$ramp_us * 1e-6 / $::cint_f / 1e3}]
-    set times [measure::column $data time]
     foreach flag {erro errs} name {err_open err_short} {
         say $name [expr {[lindex [measure::column $data v($flag)] end] > $level}]
     }
@@ -61,6 +60,7 @@ proc span {args} {
         set worst [expr {max($worst, abs($error_pct))}]
     }
     say err_pct $worst
+
     set times [measure::column $data time]
     set begin [measure::first_after [measure::crossings $times [measure::column $data v(start)] $level rise] 0 "start"]
     set end [measure::first_after [measure::crossings $times [measure::column $data v(done)] $level rise] $begin "done"]

@@ -200,6 +200,40 @@ test post-startup "current after the ramp over the operating point's" -body {
     lindex [run_post $folder startup fast.dat:1e-6:20e-6] 1
 } -result "i_bias_ua = 1\nstart_ratio = 0.97"
 
+# Two loops, T = 100 / ((1 + j f / 1 kHz)(1 + j f / F2)), written as Tian's B with C = 0;
+# F2 = 100 kHz leaves 52.6 degrees, F2 = 1 MHz 84.9.
+proc stability_tables {folder order} {
+    set rows_v {}
+    set rows_i {}
+    for {set k 0} {$k <= 70} {incr k} {
+        set f [expr {10.0 ** (1 + $k / 10.0)}]
+        set row_v $f
+        set row_i $f
+        foreach f2 $order {
+            set t [measure::cdiv {100 0} [list [expr {1 - $f * $f / (1e3 * $f2)}] [expr {$f / 1e3 + $f / $f2}]]]
+            set b [measure::cdiv $t [list [expr {1 + [lindex $t 0]}] [lindex $t 1]]]
+            append row_v " [lindex $b 0] [lindex $b 1]"
+            append row_i " 0 0"
+        }
+        lappend rows_v $row_v
+        lappend rows_i $row_i
+    }
+    set header " frequency real(p1) imag(p1) real(p2) imag(p2)"
+    write_table [file join $folder stability_v.dat] $header $rows_v
+    write_table [file join $folder stability_i.dat] $header $rows_i
+}
+
+test post-stability-orders "worst margin of two probes, whichever holds it" -body {
+    set worst {}
+    foreach order {{1e5 1e6} {1e6 1e5}} name {first second} {
+        set folder [makeDirectory stability_$name]
+        stability_tables $folder $order
+        set lines [split [lindex [run_post $folder stability p1:a:pm_deg p2:b:pm_deg] 1] \n]
+        lappend worst [format %.0f [lindex [lindex $lines end] end]]
+    }
+    set worst
+} -result {53 53}
+
 test post-stability-missing "a missing table fails" -body {
     lindex [run_post [makeDirectory stability] stability i1:int:pm_deg] 0
 } -result 1
