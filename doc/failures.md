@@ -1,6 +1,10 @@
 # Design failures
 
-Each failure met while building felt, its cause and its fix.
+Each failure met while building felt, its cause and its fix. Every figure here is a
+schematic simulation (no block is drawn yet): a block bench in `benches/blocks/` run
+with `signoff sim signoff/felt.toml BENCH --corner C` at tt, ss_cold and ff_hot with the
+bench's own 1 uA bias, or a whole-circuit bench where one is named. Figures of earlier
+versions were read from the same benches before the fix.
 
 ## Vector ports through d_cosim gave no events
 The controller first reached ngspice as one input vector and one output vector. Its
@@ -19,14 +23,14 @@ and every block repeats unit devices instead of widening them.
 ## Start-up current once started
 A start-up sense pull-up that was always on drew 58 nA after start. The sense stack
 is now fed from PB and gated by NB, so it is sub-threshold once the bias runs
-(3.2 nA at ff_hot).
+(3.2 nA at ff_hot, `bias_start`).
 
 ## Bias start-up at ss_cold on a slow ramp
 On the 1 ms ramp at ss_cold the bias did not start: pA currents were charging the
 1 pF decoupling, and the start device from PB to NB ran as a source follower. An lvt
 kick device from PB to VSS and a weaker sense pull-down fixed it. The 1 us ramp at tt
 then settled late (start ratio 0.946) through the long sense stack, which a 70 fF
-capacitor from VDDA to the sense node cured.
+capacitor from VDDA to the sense node cured (`bias_start`).
 
 ## Sensor buffer latched
 The first `felt_buf` latched at a rail: the input polarity was wrong for a PMOS pair
@@ -36,23 +40,24 @@ INP the mirror's output side.
 ## Buffer load regulation
 With an L=2 input pair the buffer's output moved 0.2 mV between 25 nA and 5 uA of
 sensor current, from too little first-stage gain. An L=4 pair (W=20), W=6/L=6 mirror
-and output units and 12 uA of standing current bring it to 0.067 to 0.101 mV.
+and output units and 12 uA of standing current bring it to 0.067 to 0.101 mV
+(`buf_loop`).
 
 ## Reset switch closed while RST was low
 The first `felt_rst` drove its NMOS gate with the inverse of the release signal, so the
-switch was closed while RST was low. The leakage bench read 255 uA and the Ron bench
+switch was closed while RST was low. The `rst_leak` bench read 255 uA and the Ron bench
 2.5 GOhm. The driver chain is now ordered so that the NMOS gate follows RST.
 
 ## OTA gain
 The first `felt_ota` reached 71 dB, limited by the output conductance of an L=1 pair and
 of the second stage. A 3 x 20/2.5 pair, an L=3 mirror and an lvt cascode on NB above
-the second-stage NMOS give at least 82 dB at every corner. The cascode first had 5 mV
+the second-stage NMOS give at least 82 dB at every corner (`ota_ol`). The cascode first had 5 mV
 of saturation margin at ff_hot; four cascode devices in parallel give 39 mV.
 
 ## Reset switch resistance spread
 An lvt NMOS alone gave Ron from 1.0 kOhm (ff_hot) to 2.45 kOhm (ss_cold), outside
 1 to 2 kOhm. A wider NMOS with about 0.7 kOhm of res_high_po in series gives 1.08 to
-1.71 kOhm.
+1.71 kOhm (`rst_leak`).
 
 ## Comparator hysteresis from a latch
 Cross-coupled lvt loads at L=0.5 gave 0.025 mV of hysteresis, because the loads' output
@@ -61,14 +66,14 @@ conductance cancels the latch's extra gain. At L=1 or 2 it worked but moved from
 stage (84 ns delay, 3.5 ns between the two thresholds). The hysteresis now comes from
 a small NB current steered to one side of the first stage by the output state, with a
 half-strength cross pair for gain only: 2.2 to 5.0 mV, 15 to 22 ns delay, and 0.6 to
-0.8 ns between the thresholds. A hysteresis current from PB through standard-Vt
+0.8 ns between the thresholds (`cmp_dc`, `cmp_delay`). A hysteresis current from PB through standard-Vt
 switches had moved 3.3 to 8 mV over corners before the NB sink replaced it.
 
 ## Comparator offset and tail headroom
 A 3 to 5 mV systematic offset came from a drain-voltage mismatch in the second stage;
 an L=2 NMOS mirror and a first inverter skewed low bring it to 0.4 to 1.6 mV. The tail
 had 0.164 V at ss_cold with INN at 0.75 V; a wider pair (2 x 20/1 a side) at 6 uA gives
-it 0.213 V.
+it 0.213 V (`cmp_dc`).
 
 ## Time reversal in the co-simulation
 The 20 MOhm reading of the span bench and the shorted sensor at ss_cold ended with
@@ -78,7 +83,7 @@ unit and precision are now 1 ns, and the co-simulated benches hold the step to 1
 so that a rejected step never goes back more than one Icarus tick.
 
 ## Integrator lag reaches the sensor
-The span bench read 100 kOhm 4% long at tt. During a ramp the OTA's input must carry
+The whole-circuit span bench read 100 kOhm 4% long at tt. During a ramp the OTA's input must carry
 the ramp's slope over its unity-gain angular frequency, about 16 mV at 100 kOhm with
 the first OTA (about 5 MHz), so the summing node sat that far below VG and the sensor
 saw less than 0.5 V. The ramp time is then R C plus one over that angular frequency,
