@@ -85,3 +85,13 @@ that covers it. Where that test is not built yet, the case stands in
        reading with ``err_short`` after 256 clocks.
      - ``tests/ctrl`` (slow comparator recovery, comparator stuck high);
        ``restart_100k`` row (``span`` at 100 kOhm over four ramps).
+   * - S2
+     - Found in simulation, not by the review: the comparator's input capacitance
+       couples OUT through REF, ``felt_refsel`` and the VSTART tap along the ladder
+       into VG, the OTA's other input. With 10 kOhm units and a 20 MHz OTA that loop
+       reached a gain of 1.1, and the integrator was conditionally stable with OUT
+       between about 0.72 V and 0.82 V.
+     - Stability at risk
+     - Ladder units of 2.5 kOhm (20 uA from the reference), a fourth of the coupling.
+     - ``stability`` bench (``integrator_pm`` at OUT = 0.75 V);
+       ``doc/failures.md``.

@@ -11,7 +11,7 @@ analog supply, which neighbouring logic fills with ripple.
 ```
  VREF 1.25 V
    |
- [felt_ladder] 25 x 10 kOhm res_high_po
+ [felt_ladder] 25 x 2.5 kOhm res_high_po
    +--VSTOP 1.25--------------------------------------+
    +--VSTART 0.75------------------------------+      |
    +--VG 0.70-------------------+            [felt_refsel]<--SEL----------+

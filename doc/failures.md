@@ -100,10 +100,23 @@ and in reset from 61 to 59, both still above their rows.
 
 ## Phase margin read past a full turn
 With the faster OTA the stability bench printed 440 degrees for the integrator at
-OUT = 0.75 V. That loop gain, with its 1 GOhm DC path, turns from +30 degrees through
-+180 at a gain of about 400 near 40 kHz and crosses 1 at -100 degrees; the
-measurement had followed the phase continuously from 10 Hz. The margin is now 180
-less the crossover phase taken within one turn, after a check that the loop feeds back
-negatively at the lowest frequency: 80 degrees there. The turn past 180 degrees at high
-gain appears only at OUT = 0.75 V; the whole-circuit transients (convert, span) show
-no ringing at any corner, but the cause of that mid-band phase lead is not yet found.
+OUT = 0.75 V. That loop gain turned from +30 degrees through +180 at a gain of about
+400 near 40 kHz and crossed 1 at -100 degrees, and the measurement had followed the
+phase continuously from 10 Hz. The margin is now 180 less the crossover phase taken
+within one turn, after a check that the loop feeds back negatively at the lowest
+frequency.
+
+## Comparator kickback through the ladder
+The turn past 180 degrees above was real. With OUT a few tens of mV above VSTART the
+comparator's input pair is active, and its input capacitance couples OUT into REF,
+through `felt_refsel` into the VSTART tap, and along the ladder into VG, the OTA's
+non-inverting input. That second loop never passes the INN joint. Its gain is about
+the OTA's unity-gain angular frequency times the coupling's time constant (8.2 ns at
+tt with 10 kOhm units): 1.1 at tt with the faster OTA, enough to give the OTA's
+in-circuit gain a right-half-plane pole near 4 kHz, so the integrator was only
+conditionally stable between about 0.72 V and 0.82 V. Cutting each path in turn
+(a quiet copy of VG at INP, of REF, of OUT at the comparator) removed it, and the OTA
+alone was normal at every output level. The ladder's units are now 2.5 kOhm instead of
+10 kOhm, which takes the coupling down fourfold; the in-circuit gain at OUT = 0.75 V is
+again a plain left-half-plane pole at every corner (`stability` bench). The reference
+now carries 20 uA instead of 5 uA.
