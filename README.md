@@ -40,27 +40,28 @@ where a row asks for them.
 
 | row | limit | tt | worst, where | status | from |
 |---|---|---|---|---|---|
-| ramp_untrimmed: 1 MOhm ramp time | 8 to 12 us | 10.02 us | 11.29 us, ss_cold (8.82 at ff_hot) | met | convert, schematic |
-| ripple_shift: 50 mV, 10 MHz ripple, worst of four phases | 0.5% | 0.060% | 0.068%, ss_cold | met (extracted core not drawn yet) | ripple, schematic |
-| ripple_shift_stretch | 0.1% (stretch) | 0.060% | 0.068%, ss_cold | met | ripple, schematic |
-| ripple_shift_mismatch | 0.5% | | 0.083%, tt sample 5 | met | ripple, schematic |
-| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0030% | 0.0062%, ff_hot | met | supply, schematic |
-| supply_shift_mismatch | 0.5% | | 0.016%, tt sample 4 | met | supply, schematic |
-| integrator_pm | 55 deg min | 77.9 deg | 72.2 deg, ff_hot | met (extracted core not drawn yet) | stability, schematic |
+| ramp_untrimmed: 1 MOhm ramp time | 8 to 12 us | 10.00 us | 11.28 us, ss_cold (8.82 at ff_hot) | met | convert, schematic |
+| ripple_shift: 50 mV, 10 MHz ripple, worst of four phases | 0.5% | 0.064% | 0.077%, ss_cold | met (extracted core not drawn yet) | ripple, schematic |
+| ripple_shift_stretch | 0.1% (stretch) | 0.064% | 0.077%, ss_cold | met | ripple, schematic |
+| ripple_shift_mismatch | 0.5% | | 0.108%, tt sample 5 | met | ripple, schematic |
+| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0072% | 0.0072%, tt | met | supply, schematic |
+| supply_shift_mismatch | 0.5% | | 0.0091%, tt sample 5 | met | supply, schematic |
+| integrator_pm | 55 deg min | 75.7 deg | 69.7 deg, ff_hot | met (extracted core not drawn yet) | stability, schematic |
 | bias_startup: 1 us and 1 ms ramps | 0.95 to 1.05 | 1.000 | 1.000, every corner | met | startup, schematic |
 | leakage: summing node, 105 C | 200 pA | 9.8 pA | 10.0 pA, ss_cold | met (extracted core not drawn yet) | leakage, schematic |
 | trimmed_error | 1.5% | | | pending: model not built | model |
 | supply_current: 100 kOhm sensor included | 150 uA | 91.1 uA | tt only | met | span, schematic |
 | model_agreement | 1% | | | pending: model not built | model |
 | function_typ: 100 kOhm x 4, 20 MOhm x 1, untrimmed | 10% | 0.05% | tt only | met | span, schematic |
-| buffer_pm | 55 deg min | 80.4 deg | 77.3 deg, ff_hot | met | stability, schematic |
+| buffer_pm | 55 deg min | 81.0 deg | 78.3 deg, ff_hot | met | stability, schematic |
 | logic_bench, logic_reset | 0 | | | pending: logic bench not built | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | pending: flow not built | flow |
-| integrator_reset_pm (own) | 45 deg min | 63.4 deg | 59.1 deg, ff_hot | met | stability, schematic |
+| integrator_reset_pm (own) | 45 deg min | 62.6 deg | 57.8 deg, ff_hot | met | stability, schematic |
 | release_after_recovery (own) | 0 | 0 of 5 releases | tt only | met | span, schematic |
 
 The 100 kOhm reading of the span bench is 200 counts for an ideal 200, and the
-20 MOhm reading 10005 for 10000. `make demo` reads 1 MOhm as 1002 kOhm.
+20 MOhm reading 10005 for 10000. `make demo` reads 1 MOhm as 1000 kOhm (1000 counts
+over two ramps).
 A shorted and an open sensor, read by the whole circuit at ss_cold and ff_hot
 (`make sensorfault`, outside CI), give SENSORFAULT_RESULT.
 
