@@ -76,7 +76,8 @@ the ramp time and the resistance that it reads.
 
 `make test` builds the netlists and the controller, runs the project's own tests and
 `signoff run` on each configuration in `signoff/`, and ends in a line
-`N passed, N failed`. It took TEST_MINUTES minutes on 8 cores.
+`N passed, N failed`. On 8 cores it took about 5 minutes (303 s for the tests after
+the build) from a clean clone.
 
 ## Tools
 
