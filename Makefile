@@ -39,7 +39,7 @@ demo: all
 # Operating points of the signal-path devices at the headroom and leakage corners.
 opcheck: all
 	for corner in ss_cold ff_hot; do \
-	  for bench in ota_op buf_loop; do \
+	  for bench in ota_op buf_loop cmp_op; do \
 	    signoff sim signoff/felt.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done

@@ -61,7 +61,8 @@ that covers it. Where that test is not built yet, the case stands in
      - The buffer's lvt pair at 0.2 V leaves saturation at ff_hot.
      - Binding row at risk
      - A standard-Vt pfet_01v8 pair.
-     - ``make opcheck`` prints each signal-path device's saturation margin at
+     - ``make opcheck`` (``ota_op``, ``buf_loop``, ``cmp_op``) prints each signal-path
+       device's saturation margin at
        ss_cold and ff_hot; ``supply`` row.
    * - R7
      - At 20 MOhm the buffer's output stage carried 25 nA, so its pole fell 200:1.
