@@ -107,12 +107,22 @@ module felt_ctrl #(
                     end
                 end
 
-                COUNT_LOW, COUNT_HIGH: begin
+                // sel has just selected VSTOP: the comparator must fall before it can stop
+                // the window. Still high after the shortest valid window, OUT is already past
+                // VSTOP, as with a shorted sensor.
+                COUNT_LOW: begin
                     timer <= timer + 1'b1;
-                    if (state == COUNT_LOW && !cmp_sync) begin
+                    if (!cmp_sync) begin
                         state <= COUNT_HIGH;
+                    end else if (timer == SHORT_LAST) begin
+                        err_short <= 1'b1;
+                        finish();
                     end
-                    if (state == COUNT_HIGH && cmp_sync) begin
+                end
+
+                COUNT_HIGH: begin
+                    timer <= timer + 1'b1;
+                    if (cmp_sync) begin
                         count <= saturate(count + 24'(timer) + 24'd1, count);
                         sel   <= 1'b0;
                         if (timer < SHORT_LAST) begin

@@ -27,6 +27,7 @@ module felt_ctrl_tb;
     real recover_ns = 100.0;
     bit  never_cross = 1'b0;
     bit  stuck_high = 1'b0;
+    bit  past_stop = 1'b0;
     real releases[$];
     int  taps[$];
 
@@ -35,8 +36,10 @@ module felt_ctrl_tb;
         taps.push_back(dly);
         if (!never_cross) begin
             #(start_ns) cmp = 1'b1;
-            @(posedge sel) #15 cmp = 1'b0;
-            #(releases[$] + start_ns + window_ns - $realtime) cmp = 1'b1;
+            if (!past_stop) begin
+                @(posedge sel) #15 cmp = 1'b0;
+                #(releases[$] + start_ns + window_ns - $realtime) cmp = 1'b1;
+            end
         end
     end
 
@@ -115,6 +118,13 @@ module felt_ctrl_tb;
         reading(2);
         check(err_short && !err_open && !busy, "short window sets err_short");
         window_ns = 2000.0;
+
+        // SHORTED SENSOR: OUT already past VSTOP when sel switches, so the comparator never falls
+        past_stop = 1'b1;
+        reading(1);
+        check(err_short && !err_open && !busy, "comparator high through the window sets err_short");
+        past_stop = 1'b0;
+        cmp = 1'b0;
 
         // OPEN SENSOR: no start crossing
         never_cross = 1'b1;
