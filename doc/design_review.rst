@@ -72,10 +72,12 @@ that covers it. Where that test is not built yet, the case stands in
    * - R8
      - A shorted sensor read as 25 to 70 kOhm.
      - Wrong reading
-     - ``err_short`` below 32 clocks or when the integrator cannot be reset;
-       ``err_open`` with no start crossing, or a window, within 2^16 clocks.
-     - ``tests/ctrl``; ``sensor_faults`` row (``sensorfault`` bench at ss_cold and
-       ff_hot).
+     - ``err_short`` below 32 clocks, when the comparator is still high 32 clocks after
+       the start crossing (OUT already past VSTOP, seen at ff_hot), or when the
+       integrator cannot be reset; ``err_open`` with no start crossing, or a window,
+       within 2^16 clocks.
+     - ``tests/ctrl``; ``make sensorfault`` (``sensorfault`` bench at ss_cold and
+       ff_hot, about 25 minutes a corner, outside CI).
    * - S1
      - A comparator output still high from the last stop crossing outlasts the
        16-clock reset, so the next ramp starts at once and reads about 10% long at

@@ -120,3 +120,14 @@ alone was normal at every output level. The ladder's units are now 2.5 kOhm inst
 10 kOhm, which takes the coupling down fourfold; the in-circuit gain at OUT = 0.75 V is
 again a plain left-half-plane pole at every corner (`stability` bench). The reference
 now carries 20 uA instead of 5 uA.
+
+## Shorted sensor read as open at ff_hot
+With SNS_IN shorted to SNS_DRV, the whole circuit at ff_hot (`sensorfault` bench)
+ended its reading with err_open after 2^16 clocks instead of err_short. The OTA drove
+OUT from VG to the rail within about 0.3 us of the release, so OUT was already above
+VSTOP when sel switched the comparator's reference; the comparator never fell, and the
+controller waited for that fall with only the open-sensor time-out. At ss_cold, with less
+output current, OUT was slow enough for the comparator to fall and rise again, and the
+window under 32 clocks gave err_short. The controller now ends the reading with
+err_short when the comparator is still high a full shortest window (32 clocks) after the
+start crossing (`tests/ctrl` has that case).
