@@ -62,8 +62,10 @@ where a row asks for them.
 The 100 kOhm reading of the span bench is 200 counts for an ideal 200, and the
 20 MOhm reading 10005 for 10000. `make demo` reads 1 MOhm as 1000 kOhm (1000 counts
 over two ramps).
-A shorted and an open sensor, read by the whole circuit at ss_cold and ff_hot
-(`make sensorfault`, outside CI), give SENSORFAULT_RESULT.
+A shorted and then an open sensor, read by the whole circuit and its controller at
+ss_cold and ff_hot (`make sensorfault`, about 25 minutes a corner, outside CI), end
+with err_short and err_open, and with no wrong flag, at both corners (schematic, run
+on the committed circuit and controller).
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`,
 which `make test` prints through `signoff run`.
