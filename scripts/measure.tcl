@@ -1,4 +1,7 @@
-namespace eval measure {}
+namespace eval measure {
+    # outputs of a reading are read this long after DONE rises, once their bridges settle
+    variable after_done_s 30e-9
+}
 
 # TABLE
 # wrdata with wr_singlescale and wr_vecnames: a header of names, then one row a point.
@@ -156,13 +159,13 @@ proc measure::worst_shift_pct {reference values} {
 }
 
 # READINGS
-# COUNT carries 1 uV a clock; it is sampled 30 ns after each rising edge of DONE.
+# COUNT carries 1 uV a clock; it is sampled after_done_s after each rising edge of DONE.
 proc measure::readings {table level} {
     set times [column $table time]
     set counts [column $table v(count)]
     set found {}
     foreach instant [crossings $times [column $table v(done)] $level rise] {
-        lappend found [expr {round([value_at $times $counts [expr {$instant + 30e-9}]] * 1e6)}]
+        lappend found [expr {round([value_at $times $counts [expr {$instant + $measure::after_done_s}]] * 1e6)}]
     }
     return $found
 }

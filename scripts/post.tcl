@@ -69,9 +69,10 @@ proc span {args} {
     # Releases while the comparator is still high from the last stop crossing.
     set analog [expr {[env_number SIGNOFF_VDD] / 2.0}]
     set early 0
+    set comparator [measure::column $data v(cmp)]
     set releases [measure::crossings $times [measure::column $data v(rst)] $analog fall]
     foreach instant $releases {
-        incr early [expr {[measure::value_at $times [measure::column $data v(cmp)] $instant] > $analog}]
+        incr early [expr {[measure::value_at $times $comparator $instant] > $analog}]
     }
     say releases [llength $releases]
     say early_releases $early
@@ -165,7 +166,7 @@ proc flags {args} {
     set wrong 0
     foreach instant $ends entry $args {
         lassign [split $entry :] name open short
-        set sample [expr {$instant + 30e-9}]
+        set sample [expr {$instant + $measure::after_done_s}]
         foreach flag {erro errs} expected [list $open $short] figure {err_open err_short} {
             set value [expr {[measure::value_at $times [measure::column $data v($flag)] $sample] > $level}]
             say ${name}_$figure $value
