@@ -1,13 +1,14 @@
 CELLS    := felt_bias felt_ladder felt_buf felt_ota felt_rst felt_cint felt_refsel felt_cmp
+CORE_CELLS := felt_ota felt_rst felt_cint felt_refsel felt_cmp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
 RESULTS  := build/test/results
 
-.PHONY: all netlist rtl demo opcheck sensorfault test own-tests signoff-run clean
+.PHONY: all netlist rtl layout demo crossings opcheck mismatch sensorfault halfswitch test own-tests signoff-run clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -16,6 +17,23 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+# LAYOUT
+# The core drawn by its Magic script; the GDS and Magic's own files stay in build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+
+layout: build/layout/felt_core.gds build/netlist/felt_core.spice
+
+build/layout/felt_core.gds: $(LAYOUT_SCRIPTS)
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/felt_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/felt_core.tcl >magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no felt_core.gds"; tail -20 build/layout/magic.log; exit 1; }
+
+# The core's schematic with its leaves, for its own configuration
+build/netlist/felt_core.spice: spice/felt_core.spice $(NETLISTS)
+	cat spice/felt_core.spice $(CORE_CELLS:%=build/netlist/%.spice) >$@
 
 # CONTROLLER
 rtl: build/cosim/felt_ctrl.vvp build/rtl/lint.ok
@@ -35,20 +53,56 @@ build/cosim/felt_ctrl.vvp: benches/cosim/felt_ctrl_cosim.sv $(RTL)
 demo: all
 	signoff sim signoff/felt.toml convert --corner tt
 
-# SATURATION MARGINS
-# Operating points of the signal-path devices at the headroom and leakage corners.
+# CROSSINGS
+# Each block's shortest benches at the locked corners and at the crossings of the
+# specification's ranges (corners/crossings.toml), one corner a worker, then every
+# device's model bin with ngspice's parameter check on.
+CROSSINGS     := tt ss_cold ff_hot ff_hot_low ss_hot ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
+BLOCK_BENCHES := bias_start ladder buf_loop ota_ol ota_loop ota_op rst_leak rst_delay cint cmp_dc cmp_delay cmp_op refsel
+MARGIN_BENCHES := ota_op buf_loop cmp_op
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -k -j8 $(CROSSINGS:%=build/crossings/%.log) BENCHES="$(BLOCK_BENCHES)"; \
+	  code=$$?; tclsh scripts/modelcheck.tcl corners/crossings.toml $(CROSSINGS) || code=1; \
+	  grep -h "^row" $(CROSSINGS:%=build/crossings/%.log); exit $$code
+
+# SATURATION MARGINS AND MODEL BINS
 opcheck: all
-	for corner in ss_cold ff_hot; do \
-	  for bench in ota_op buf_loop cmp_op; do \
-	    signoff sim signoff/felt.toml $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -k -j8 $(CROSSINGS:%=build/crossings/%.log) BENCHES="$(MARGIN_BENCHES)"; \
+	  code=$$?; tclsh scripts/modelcheck.tcl corners/crossings.toml $(CROSSINGS) || code=1; \
+	  grep -h "^row" $(CROSSINGS:%=build/crossings/%.log); exit $$code
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	signoff sim corners/crossings.toml $(BENCHES) --corner $* --out build/crossings/$* >$@ 2>&1; \
+	  code=$$?; grep -v "^row" $@; exit $$code
+
+# MISMATCH
+# Thirty fixed-seed mismatch samples at tt of the whole circuit's main rows, and the
+# input offsets of the OTA, the buffer and the comparator from their block benches.
+mismatch: all
+	rm -rf build/mismatch && mkdir -p build/mismatch
+	signoff sim signoff/felt.toml ota_op buf_loop cmp_dc --corner tt --samples 30 --out build/mismatch/offsets | tee build/mismatch/offsets.log
+	signoff sim signoff/felt.toml convert supply ripple detuned stability --corner tt --samples 30 --out build/mismatch/rows | tee build/mismatch/rows.log
 
 # SENSOR FAULTS
 # A shorted and then an open sensor on the whole circuit: about 25 minutes a corner.
 sensorfault: all
 	signoff sim signoff/felt.toml sensorfault --corner ss_cold
 	signoff sim signoff/felt.toml sensorfault --corner ff_hot
+
+# RESET SWITCH AT HALF WIDTH
+# The 1 MOhm ramp of the supply bench with the switch's two devices at half their
+# width, against the full switch (design review R2).
+halfswitch: all
+	rm -rf build/halfswitch && mkdir -p build/halfswitch/netlist
+	cp build/netlist/*.spice build/halfswitch/netlist/
+	sed -i -e '/^XMSN /s/W=4.5 /W=2.25 /' -e '/^XMSP /s/W=2 /W=1 /' build/halfswitch/netlist/felt_rst.spice
+	grep -q "W=2.25" build/halfswitch/netlist/felt_rst.spice
+	signoff sim signoff/felt.toml supply --corner tt --schematic --out build/halfswitch/full | tee build/halfswitch/full.log
+	signoff sim signoff/felt.toml supply --corner tt --schematic -D netlist=build/halfswitch/netlist --out build/halfswitch/half | tee build/halfswitch/half.log
 
 # TESTS
 test: all

@@ -33,8 +33,8 @@ xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE E
 * ngspice back behind the time that Icarus has reached.
 set wr_singlescale
 set wr_vecnames
-save v(DONE) v(COUNT) v(ERRO) v(ERRS)
+save v(DONE) v(COUNT) v(ERRO) v(ERRS) i(vref)
 tran 2n 30u 0 1n
-wrdata convert.dat v(DONE) v(COUNT) v(ERRO) v(ERRS)
+wrdata convert.dat v(DONE) v(COUNT) v(ERRO) v(ERRS) i(vref)
 .endc
 .end

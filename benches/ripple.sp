@@ -2,29 +2,9 @@ felt ripple: 1 MOhm ramp time with no ripple, then a 50 mV, 10 MHz square ripple
 .include ../spice/felt.spice
 .include felt_io.spice
 
-.param vdd=1.8 ripple=0 phase=0
+.param vdd=1.8 ripple=0 phase=0 period=100n
 
-* SUPPLY WITH RIPPLE, REFERENCE
-vdda VDDA 0 pulse({vdd-ripple/2} {vdd+ripple/2} {phase} 1n 1n 49n 100n)
-vref vref_s 0 1.25
-rref vref_s VREF 1k
-
-* SENSOR
-rsns SNS_DRV SNS_IN 1meg
-csd  SNS_DRV 0 10p
-csi  SNS_IN 0 10p
-
-xdut VDDA 0 VREF SNS_DRV SNS_IN RST DLY1 DLY0 SEL CMP felt
-
-* RESET AND REFERENCE SELECT
-* Timed by the bench: release at 0.5 us, VSTOP selected at 3 us, between the two crossings.
-vrst  rst_s 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-vsel  sel_s 0 pwl(0 0 3u 0 3.001u {vdd})
-xdrst VDDA 0 rst_s RST  bench_drv
-xdsel VDDA 0 sel_s SEL  bench_drv
-xdd1  VDDA 0 0     DLY1 bench_drv
-xdd0  VDDA 0 0     DLY0 bench_drv
-xrx   VDDA 0 CMP   cmp_rx bench_drv
+.include ripple_rig.spice
 
 .control
 set wr_singlescale

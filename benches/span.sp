@@ -1,4 +1,4 @@
-felt span: 100 kOhm over four ramps, then 20 MOhm over one, whole circuit and controller
+felt span: 100 kOhm over eight ramps (every release phase), then 20 MOhm over one, whole circuit and controller
 .include ../spice/felt.spice
 .include felt_io.spice
 
@@ -17,22 +17,22 @@ r1   s1n SNS_IN 100k
 s2   SNS_DRV s2n pick2 0 swsensor
 r2   s2n SNS_IN 20meg
 .model swsensor sw vt=0.5 vh=0.1 ron=1m roff=1e15
-vp1  pick1 0 pwl(0 1 14u 1 14.01u 0)
-vp2  pick2 0 pwl(0 0 14u 0 14.01u 1)
+vp1  pick1 0 pwl(0 1 18u 1 18.01u 0)
+vp2  pick2 0 pwl(0 0 18u 0 18.01u 1)
 csd  SNS_DRV 0 10p
 csi  SNS_IN 0 10p
 
 xdut VDDA 0 VREF SNS_DRV SNS_IN RST DLY1 DLY0 SEL CMP felt
 
-* CONTROLLER: nramp = 3, then 0
+* CONTROLLER: nramp = 7, then 0
 vrstn RSTN  0 pwl(0 0 200n 0 201n {vddd})
-vstrt START 0 pwl(0 0 1u 0 1.001u {vddd} 1.1u {vddd} 1.101u 0 18u 0 18.001u {vddd} 18.1u {vddd} 18.101u 0)
+vstrt START 0 pwl(0 0 1u 0 1.001u {vddd} 1.1u {vddd} 1.101u 0 22u 0 22.001u {vddd} 22.1u {vddd} 22.101u 0)
 vnr5 NR5 0 0
 vnr4 NR4 0 0
 vnr3 NR3 0 0
-vnr2 NR2 0 0
-vnr1 NR1 0 pwl(0 {vddd} 14u {vddd} 14.001u 0)
-vnr0 NR0 0 pwl(0 {vddd} 14u {vddd} 14.001u 0)
+vnr2 NR2 0 pwl(0 {vddd} 18u {vddd} 18.001u 0)
+vnr1 NR1 0 pwl(0 {vddd} 18u {vddd} 18.001u 0)
+vnr0 NR0 0 pwl(0 {vddd} 18u {vddd} 18.001u 0)
 xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE ERRO ERRS COUNT bench_ctrl
 
 .control
@@ -40,8 +40,8 @@ xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE E
 * ngspice back behind the time that Icarus has reached.
 set wr_singlescale
 set wr_vecnames
-save v(DONE) v(COUNT) v(START) v(RST) v(CMP) i(vdda)
-tran 5n 250u 0 1n
-wrdata span.dat v(DONE) v(COUNT) v(START) v(RST) v(CMP) i(vdda)
+save v(DONE) v(COUNT) v(START) v(RST) v(SEL) v(CMP) i(vdda)
+tran 5n 255u 0 1n
+wrdata span.dat v(DONE) v(COUNT) v(START) v(RST) v(SEL) v(CMP) i(vdda)
 .endc
 .end

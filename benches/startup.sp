@@ -1,12 +1,17 @@
-felt startup: bias current after VDDA ramps from 0 V in 1 us and in 1 ms, over its settled value
+felt startup: bias current after VDDA ramps from 0 V in 1 us and in 1 ms, over its settled value; VREF up first
 .include ../spice/felt_core.spice
 .include felt_io.spice
 
-.param vdd=1.8 vstart=1 ramp=1u
+.param vdd=1.8 vstart=1 ramp=1u delay=1n
 
 * SUPPLY
-* vstart = 1 gives the operating point at full supply; the ramps start from 0 V.
-vdda VDDA 0 pwl(0 {vstart*vdd} {ramp} {vdd})
+* vstart = 1 gives the operating point at full supply; the ramps start from 0 V after
+* delay. VREF is up from the start. VDDA comes from a source that only sources
+* current (1 Ohm while it pulls up, open while VDDA is above its set point), so a
+* junction from the ladder into VDDA would lift VDDA instead of being absorbed.
+vset SET 0 pwl(0 {vstart*vdd} {delay} {vstart*vdd} {delay+ramp} {vdd})
+bsup 0 VDDA i = max(v(SET) - v(VDDA), 0)
+rsup VDDA 0 100meg
 vref vref_s 0 1.25
 rref vref_s VREF 1k
 
@@ -37,10 +42,16 @@ wrdata startup_op.dat i(vpn)
 alterparam vstart=0
 reset
 tran 10n 40u
-wrdata startup_fast.dat i(vpn)
+wrdata startup_fast.dat i(vpn) v(VDDA)
+* VDDA held at 0 V for 20 us under a live reference, then a 1 us ramp
+alterparam delay=20u
+reset
+tran 10n 60u
+wrdata startup_late.dat i(vpn) v(VDDA)
+alterparam delay=1n
 alterparam ramp=1m
 reset
 tran 1u 1.1m
-wrdata startup_slow.dat i(vpn)
+wrdata startup_slow.dat i(vpn) v(VDDA)
 .endc
 .end

@@ -146,6 +146,23 @@ proc measure::ramp_window {table level} {
     return [expr {$end - $begin}]
 }
 
+# Every ramp between t0 and t1: one window for each rising edge of sel.
+proc measure::ramp_windows {table level t0 t1} {
+    set times [column $table time]
+    set edges [crossings $times [column $table v(cmp)] $level rise]
+    set windows {}
+    foreach switched [crossings $times [column $table v(sel)] $level rise] {
+        if {$switched < $t0 || $switched > $t1} continue
+        set begin [last_before $edges $switched "start crossing"]
+        set end [first_after $edges $switched "stop crossing"]
+        lappend windows [expr {$end - $begin}]
+    }
+    if {[llength $windows] == 0} {
+        error "measure: no ramp between $t0 and $t1"
+    }
+    return $windows
+}
+
 # Largest change from the reference, in percent of it.
 proc measure::worst_shift_pct {reference values} {
     if {$reference <= 0} {

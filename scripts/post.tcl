@@ -38,6 +38,10 @@ proc convert {ramps} {
     foreach flag {erro errs} name {err_open err_short} {
         say $name [expr {[lindex [measure::column $data v($flag)] end] > $level}]
     }
+
+    # The reference's load over the whole run
+    set times [measure::column $data time]
+    say iref_ua [expr {abs([measure::average $times [measure::column $data i(vref)] [lindex $times 0] [lindex $times end]]) * 1e6}]
 }
 
 # SPAN
@@ -49,25 +53,41 @@ proc span {args} {
     if {[llength $counts] != [llength $args]} {
         error "post: span ended [llength $counts] readings, not [llength $args]"
     }
+    set times [measure::column $data time]
+    set starts [measure::crossings $times [measure::column $data v(start)] $level rise]
+    set dones [measure::crossings $times [measure::column $data v(done)] $level rise]
+
+    # Count against N R C, and against the analog windows between the comparator's edges
+    set analog [expr {[env_number SIGNOFF_VDD] / 2.0}]
     set worst 0.0
-    foreach count $counts reading $args {
+    set worst_quantisation 0.0
+    foreach count $counts reading $args start $starts done $dones {
         lassign [split $reading :] ohms ramps
         set ideal [expr {$ramps * $ohms * $::cint_f / $::clock_s}]
         set error_pct [expr {($count - $ideal) / $ideal * 100.0}]
         set label [expr {$ohms >= 1e6 ? "[format %g [expr {$ohms / 1e6}]]meg" : "[format %g [expr {$ohms / 1e3}]]k"}]
+        set windows [measure::ramp_windows $data $analog $start $done]
+        if {[llength $windows] != $ramps} {
+            error "post: the $label reading holds [llength $windows] ramps, not $ramps"
+        }
+        set total [expr [join $windows +]]
+        set quantisation [expr {abs($count * $::clock_s - $total) / $total * 100.0}]
         say count_$label $count
         say err_${label}_pct [expr {abs($error_pct)}]
+        say window_${label}_ns [expr {$total / $ramps * 1e9}]
+        say analog_${label}_pct [expr {($total / ($ramps * $ohms * $::cint_f) - 1.0) * 100.0}]
+        say quant_${label}_pct $quantisation
         set worst [expr {max($worst, abs($error_pct))}]
+        set worst_quantisation [expr {max($worst_quantisation, $quantisation)}]
     }
     say err_pct $worst
+    say quant_pct $worst_quantisation
 
-    set times [measure::column $data time]
-    set begin [measure::first_after [measure::crossings $times [measure::column $data v(start)] $level rise] 0 "start"]
-    set end [measure::first_after [measure::crossings $times [measure::column $data v(done)] $level rise] $begin "done"]
+    set begin [measure::first_after $starts 0 "start"]
+    set end [measure::first_after $dones $begin "done"]
     say idd_ua [expr {abs([measure::average $times [measure::column $data i(vdda)] $begin $end]) * 1e6}]
 
     # Releases while the comparator is still high from the last stop crossing.
-    set analog [expr {[env_number SIGNOFF_VDD] / 2.0}]
     set early 0
     set comparator [measure::column $data v(cmp)]
     set releases [measure::crossings $times [measure::column $data v(rst)] $analog fall]
@@ -132,10 +152,21 @@ proc startup {args} {
         error "post: the bias probe carries no current at the operating point"
     }
     foreach entry $args {
-        lassign [split $entry :] name ramp_end settle
+        lassign [split $entry :] name ramp_end settle held
         set data [table $name]
-        set current [measure::value_at [measure::column $data time] [measure::column $data i(vpn)] [expr {$ramp_end + $settle}]]
+        set times [measure::column $data time]
+        set current [measure::value_at $times [measure::column $data i(vpn)] [expr {$ramp_end + $settle}]]
         say start_ratio [expr {$current / $reference}]
+
+        # The highest VDDA while its source still holds it at 0 V
+        if {$held ne ""} {
+            set highest 0.0
+            foreach t $times v [measure::column $data v(vdda)] {
+                if {$t > $held} break
+                set highest [expr {max($highest, $v)}]
+            }
+            say vdda_held_v $highest
+        }
     }
 }
 

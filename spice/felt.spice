@@ -14,5 +14,4 @@ cw_vstop  VSTOP  VSS 10f
 cw_vstart VSTART VSS 10f
 cw_vg     VG     VSS 10f
 cw_vsr    VSR    VSS 10f
-cw_out    OUT    VSS 10f
 .ends felt

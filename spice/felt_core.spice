@@ -8,5 +8,4 @@ xref   VDDA VSS SEL VSTART VSTOP REF felt_refsel
 xcmp   VDDA VSS PB NB OUT REF CMP felt_cmp
 
 * wire loads
-cw_ref REF VSS 3f
 .ends felt_core

@@ -12,6 +12,27 @@ proc write_table {path header rows} {
     close $handle
 }
 
+# Rows of a table whose columns step at the given instants (us), with 1 ns edges.
+# events: {time_us column value ...}, in time order; end_us closes the table.
+proc step_rows {columns initial events end_us} {
+    array set now {}
+    foreach column $columns value $initial { set now($column) $value }
+    set rows {}
+    foreach {t column value} $events {
+        set row [expr {$t * 1e-6}]
+        foreach c $columns { append row " $now($c)" }
+        lappend rows $row
+        set now($column) $value
+        set row [expr {$t * 1e-6 + 1e-9}]
+        foreach c $columns { append row " $now($c)" }
+        lappend rows $row
+    }
+    set row [expr {$end_us * 1e-6}]
+    foreach c $columns { append row " $now($c)" }
+    lappend rows $row
+    return $rows
+}
+
 # Runs post.tcl in a folder of its own; returns {exit-code output}.
 proc run_post {folder args} {
     set ::env(SIGNOFF_DIR) $folder
@@ -144,27 +165,55 @@ test phase-margin-no-crossing "a loop gain below 1 fails" -body {
 test post-convert "count and ramp time from the bits" -body {
     set folder [makeDirectory convert]
     # done rises at 20 us with the count at 1000 (1 mV); err flags low
-    write_table [file join $folder convert.dat] " time v(done) v(count) v(erro) v(errs)" \
-        {"0 0 0 0 0" "20e-6 0 1e-3 0 0" "20.001e-6 1.8 1e-3 0 0" "21e-6 1.8 1e-3 0 0"}
+    write_table [file join $folder convert.dat] " time v(done) v(count) v(erro) v(errs) i(vref)" \
+        {"0 0 0 0 0 -20e-6" "20e-6 0 1e-3 0 0 -20e-6" "20.001e-6 1.8 1e-3 0 0 -20e-6" "21e-6 1.8 1e-3 0 0 -20e-6"}
     lindex [run_post $folder convert 2] 1
-} -result "count = 1000\nt_ramp_us = 10\nr_read_kohm = 1000\nerr_open = 0\nerr_short = 0"
+} -result "count = 1000\nt_ramp_us = 10\nr_read_kohm = 1000\nerr_open = 0\nerr_short = 0\niref_ua = 20"
 
 test post-convert-no-done "a reading that never ends fails" -body {
     set folder [makeDirectory convert2]
-    write_table [file join $folder convert.dat] " time v(done) v(count) v(erro) v(errs)" {"0 0 0 0 0" "21e-6 0 1e-3 0 0"}
+    write_table [file join $folder convert.dat] " time v(done) v(count) v(erro) v(errs) i(vref)" {"0 0 0 0 0 0" "21e-6 0 1e-3 0 0 0"}
     lindex [run_post $folder convert 2] 0
 } -result 1
 
-test post-span "error against N R C over the clock period, both readings" -body {
+# Two readings. 100 kOhm x 2: windows 1.01 us each (analog +1%), count 100 (no count
+# error, 0.99% quantisation); 20 MOhm x 1: window 200.5 us, count 10020 (0.2%, 0.0499%).
+# The second release comes while the comparator is still high.
+proc span_rows {} {
+    step_rows {done count start rst sel cmp i(vdda)} {0 0 0 1.8 0 0 -1e-4} {
+        1.0 start 1.8   1.5 rst 0   2.0 cmp 1.8   2.1 sel 1.8   2.2 cmp 0   3.01 cmp 1.8
+        3.05 rst 1.8   3.5 sel 0   3.9 rst 0   3.95 cmp 0   4.0 cmp 1.8   4.1 sel 1.8   4.2 cmp 0   5.01 cmp 1.8
+        5.05 rst 1.8   5.2 count 100e-6   5.3 done 1.8   5.5 sel 0   5.6 cmp 0   6.0 start 0
+        8.0 start 1.8   8.5 done 0   8.6 count 0   9.0 rst 0   10.0 cmp 1.8   10.1 sel 1.8
+        10.2 cmp 0   210.5 cmp 1.8   210.6 rst 1.8   210.7 count 10020e-6   210.8 done 1.8
+    } 212
+}
+
+test post-span "count error, analog window and quantisation of both readings" -body {
     set folder [makeDirectory span]
-    # 100 kOhm x 4: ideal 200 clocks, read 202 (+1%); 20 MOhm x 1: ideal 10000, read 9950 (-0.5%)
-    # two releases: at 2 us with the comparator low, at 30 us with it still high
-    write_table [file join $folder span.dat] " time v(done) v(count) v(start) v(rst) v(cmp) i(vdda)" \
-        {"0 0 0 0 1.8 0 -1e-4" "1e-6 0 0 1.8 1.8 0 -1e-4" "2e-6 0 0 1.8 0 0 -1e-4" "9e-6 0 202e-6 1.8 0 0 -1e-4"
-         "9.001e-6 1.8 202e-6 0 1.8 1.8 -1e-4" "19.9e-6 1.8 202e-6 0 1.8 1.8 -1e-4" "20e-6 0 0 0 1.8 1.8 -1e-4"
-         "30e-6 0 0 0 0 1.8 -1e-4" "240e-6 0 9950e-6 0 0 0 -1e-4" "240.001e-6 1.8 9950e-6 0 0 0 -1e-4" "241e-6 1.8 9950e-6 0 0 0 -1e-4"}
-    lindex [run_post $folder span 100e3:4 20e6:1] 1
-} -result "count_100k = 202\nerr_100k_pct = 1\ncount_20meg = 9950\nerr_20meg_pct = 0.5\nerr_pct = 1\nidd_ua = 100\nreleases = 2\nearly_releases = 1"
+    write_table [file join $folder span.dat] " time v(done) v(count) v(start) v(rst) v(sel) v(cmp) i(vdda)" [span_rows]
+    lindex [run_post $folder span 100e3:2 20e6:1] 1
+} -result "count_100k = 100\nerr_100k_pct = 0\nwindow_100k_ns = 1010\nanalog_100k_pct = 1\nquant_100k_pct = 0.990099\ncount_20meg = 10020\nerr_20meg_pct = 0.2\nwindow_20meg_ns = 200500\nanalog_20meg_pct = 0.25\nquant_20meg_pct = 0.0498753\nerr_pct = 0.2\nquant_pct = 0.990099\nidd_ua = 100\nreleases = 3\nearly_releases = 1"
+
+test post-span-ramps "a reading with fewer ramps than asked fails" -body {
+    set folder [makeDirectory span2]
+    write_table [file join $folder span.dat] " time v(done) v(count) v(start) v(rst) v(sel) v(cmp) i(vdda)" [span_rows]
+    lindex [run_post $folder span 100e3:4 20e6:1] 0
+} -result 1
+
+test windows-known "every ramp of a reading, and none outside it" -body {
+    set table [step_rows {sel cmp} {0 0} {1.0 cmp 1.8 1.1 sel 1.8 1.2 cmp 0 2.0 cmp 1.8 3.0 sel 0 3.1 cmp 0
+        4.0 cmp 1.8 4.1 sel 1.8 4.2 cmp 0 4.75 cmp 1.8} 5]
+    write_table [file join [makeDirectory windows] ws.dat] " time v(sel) v(cmp)" $table
+    set data [measure::read_table [file join [makeDirectory windows] ws.dat]]
+    list [lmap w [measure::ramp_windows $data 0.9 0 5e-6] {format %.3f [expr {$w * 1e6}]}] \
+         [lmap w [measure::ramp_windows $data 0.9 3.5e-6 5e-6] {format %.3f [expr {$w * 1e6}]}]
+} -result {{1.000 0.750} 0.750}
+
+test windows-none "no ramp in the interval fails" -body {
+    set data [measure::read_table [file join [makeDirectory windows] ws.dat]]
+    measure::ramp_windows $data 0.9 6e-6 7e-6
+} -returnCodes error -match glob -result "*no ramp*"
 
 test post-shift-orders "worst ramp shift whichever table holds it" -body {
     set folder [makeDirectory shift]
@@ -199,6 +248,14 @@ test post-startup "current after the ramp over the operating point's" -body {
     write_table [file join $folder fast.dat] " time i(vpn)" {"0 0" "1e-6 -0.5e-6" "20e-6 -0.96e-6" "22e-6 -0.98e-6" "30e-6 -0.99e-6"}
     lindex [run_post $folder startup fast.dat:1e-6:20e-6] 1
 } -result "i_bias_ua = 1\nstart_ratio = 0.97"
+
+test post-startup-held "highest VDDA while held, not after its ramp" -body {
+    set folder [makeDirectory startup2]
+    write_table [file join $folder startup_op.dat] " i(vpn)" {"-1e-6"}
+    write_table [file join $folder late.dat] " time i(vpn) v(vdda)" \
+        {"0 0 0.01" "10e-6 0 0.3" "19e-6 0 0.02" "20e-6 0 0.02" "21e-6 -0.5e-6 1.8" "41e-6 -1.01e-6 1.8"}
+    lindex [run_post $folder startup late.dat:21e-6:20e-6:20e-6] 1
+} -result "i_bias_ua = 1\nstart_ratio = 1.01\nvdda_held_v = 0.3"
 
 # Two loops, T = 100 / ((1 + j f / 1 kHz)(1 + j f / F2)), written as Tian's B with C = 0;
 # F2 = 100 kHz leaves 52.6 degrees, F2 = 1 MHz 84.9.

@@ -87,19 +87,20 @@ C {lab_pin.sym} 1760 170 0 1 {name=l57 lab=NR}
 C {lab_pin.sym} 1760 230 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1740 200 0 0 {name=l59 lab=VSS}
 T {beta-multiplier R: I ~ 1/(R^2 K')} 1780 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=MS1a W=0.42 L=20 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=MS1a W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 230 0 1 {name=l60 lab=S1}
 C {lab_pin.sym} 2000 200 0 0 {name=l61 lab=NB}
 C {lab_pin.sym} 2040 170 0 1 {name=l62 lab=PB}
 C {lab_pin.sym} 2040 200 0 1 {name=l63 lab=VDDA}
-T {start sense, 3 in series: on while PB-NB is large (dead), nA once started} 2060 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MS1b W=0.42 L=20 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {start sense, 6 in series: on while PB-NB is large (dead), nA once started;
+L=10 each, since the L=20 bin has a negative Pclm at ss and -40 C} 2060 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MS1b W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l64 lab=S2}
 C {lab_pin.sym} 180 400 0 0 {name=l65 lab=NB}
 C {lab_pin.sym} 220 370 0 1 {name=l66 lab=S1}
 C {lab_pin.sym} 220 400 0 1 {name=l67 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 460 400 0 0 {name=MS1c W=0.42 L=20 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 430 0 1 {name=l68 lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 400 0 0 {name=MS1c W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 430 0 1 {name=l68 lab=S3}
 C {lab_pin.sym} 440 400 0 0 {name=l69 lab=NB}
 C {lab_pin.sym} 480 370 0 1 {name=l70 lab=S2}
 C {lab_pin.sym} 480 400 0 1 {name=l71 lab=VDDA}
@@ -139,3 +140,27 @@ C {lab_pin.sym} 460 630 0 1 {name=l91 lab=VSS}
 C {capa.sym} 720 600 0 0 {name=Cw_S2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 720 570 0 1 {name=l92 lab=S2}
 C {lab_pin.sym} 720 630 0 1 {name=l93 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MS1d W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 830 0 1 {name=lMS1dd lab=S4}
+C {lab_pin.sym} 180 800 0 0 {name=lMS1dg lab=NB}
+C {lab_pin.sym} 220 770 0 1 {name=lMS1ds lab=S3}
+C {lab_pin.sym} 220 800 0 1 {name=lMS1db lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=MS1e W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 830 0 1 {name=lMS1ed lab=S5}
+C {lab_pin.sym} 440 800 0 0 {name=lMS1eg lab=NB}
+C {lab_pin.sym} 480 770 0 1 {name=lMS1es lab=S4}
+C {lab_pin.sym} 480 800 0 1 {name=lMS1eb lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 720 800 0 0 {name=MS1f W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 830 0 1 {name=lMS1fd lab=X}
+C {lab_pin.sym} 700 800 0 0 {name=lMS1fg lab=NB}
+C {lab_pin.sym} 740 770 0 1 {name=lMS1fs lab=S5}
+C {lab_pin.sym} 740 800 0 1 {name=lMS1fb lab=VDDA}
+C {capa.sym} 980 600 0 0 {name=Cw_S3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 980 570 0 1 {name=lcwS3a lab=S3}
+C {lab_pin.sym} 980 630 0 1 {name=lcwS3b lab=VSS}
+C {capa.sym} 1240 600 0 0 {name=Cw_S4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 570 0 1 {name=lcwS4a lab=S4}
+C {lab_pin.sym} 1240 630 0 1 {name=lcwS4b lab=VSS}
+C {capa.sym} 1500 600 0 0 {name=Cw_S5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 570 0 1 {name=lcwS5a lab=S5}
+C {lab_pin.sym} 1500 630 0 1 {name=lcwS5b lab=VSS}

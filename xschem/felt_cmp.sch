@@ -125,28 +125,3 @@ C {lab_pin.sym} 1580 400 0 0 {name=l82 lab=ZB}
 C {lab_pin.sym} 1620 430 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1620 400 0 1 {name=l84 lab=VSS}
 T {two kit inverters; the first skewed low (strong n) to sit near W: low offset; the last drives ~5 fF} 1360 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 900 0 0 {name=Cw_TAIL value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 870 0 1 {name=l85 lab=TAIL}
-C {lab_pin.sym} 200 930 0 1 {name=l86 lab=VSS}
-C {devices/capa.sym} 350 900 0 0 {name=Cw_X value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 350 870 0 1 {name=l87 lab=X}
-C {lab_pin.sym} 350 930 0 1 {name=l88 lab=VSS}
-C {devices/capa.sym} 500 900 0 0 {name=Cw_Y value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 870 0 1 {name=l89 lab=Y}
-C {lab_pin.sym} 500 930 0 1 {name=l90 lab=VSS}
-C {devices/capa.sym} 650 900 0 0 {name=Cw_Z value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 650 870 0 1 {name=l91 lab=Z}
-C {lab_pin.sym} 650 930 0 1 {name=l92 lab=VSS}
-C {devices/capa.sym} 800 900 0 0 {name=Cw_W value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 870 0 1 {name=l93 lab=W}
-C {lab_pin.sym} 800 930 0 1 {name=l94 lab=VSS}
-C {devices/capa.sym} 950 900 0 0 {name=Cw_ZB value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 950 870 0 1 {name=l95 lab=ZB}
-C {lab_pin.sym} 950 930 0 1 {name=l96 lab=VSS}
-C {devices/capa.sym} 1100 900 0 0 {name=Cw_H value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 870 0 1 {name=l97 lab=H}
-C {lab_pin.sym} 1100 930 0 1 {name=l98 lab=VSS}
-C {devices/capa.sym} 1250 900 0 0 {name=Cw_HM value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1250 870 0 1 {name=l99 lab=HM}
-C {lab_pin.sym} 1250 930 0 1 {name=l100 lab=VSS}
-T {estimated wire load, 2 fF a net} 200 960 0 0 0.2 0.2 {}

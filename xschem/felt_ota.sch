@@ -233,23 +233,3 @@ C {lab_pin.sym} 400 970 0 1 {name=l167 lab=X}
 C {lab_pin.sym} 400 1030 0 1 {name=l168 lab=Y}
 C {lab_pin.sym} 380 1000 0 0 {name=l169 lab=VSS}
 T {nulling resistor ~18 k: LHP zero near p2, reset PM at ff_hot} 440 1040 0 0 0.2 0.2 {}
-C {capa.sym} 600 1000 0 0 {name=Cw_TAIL m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 970 0 1 {name=l170 lab=TAIL}
-C {lab_pin.sym} 600 1030 0 1 {name=l171 lab=VSS}
-T {wire load est.} 620 1040 0 0 0.2 0.2 {}
-C {capa.sym} 800 1000 0 0 {name=Cw_D1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 970 0 1 {name=l172 lab=D1}
-C {lab_pin.sym} 800 1030 0 1 {name=l173 lab=VSS}
-T {wire load est.} 820 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1000 0 0 {name=Cw_X m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 970 0 1 {name=l174 lab=X}
-C {lab_pin.sym} 1000 1030 0 1 {name=l175 lab=VSS}
-T {wire load est.} 1020 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1000 0 0 {name=Cw_Y m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 970 0 1 {name=l176 lab=Y}
-C {lab_pin.sym} 1200 1030 0 1 {name=l177 lab=VSS}
-T {wire load est.} 1220 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1000 0 0 {name=Cw_C6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 970 0 1 {name=l178 lab=C6}
-C {lab_pin.sym} 1400 1030 0 1 {name=l179 lab=VSS}
-T {wire load est.} 1420 1040 0 0 0.2 0.2 {}

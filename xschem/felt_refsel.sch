@@ -112,7 +112,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MPTA W=1 L=0.35 nf=1 mult=1
 C {lab_pin.sym} 420 730 0 1 {name=l77 lab=A}
 C {lab_pin.sym} 380 700 0 0 {name=l78 lab=PHAB}
 C {lab_pin.sym} 420 670 0 1 {name=l79 lab=Y}
-C {lab_pin.sym} 420 700 0 1 {name=l80 lab=VDDA}
+C {lab_pin.sym} 420 700 0 1 {name=l80 lab=B}
 T {gate A: small lvt pair, low injection, Ron few kOhm} 160 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=MNTB W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 670 0 1 {name=l81 lab=B}
@@ -123,33 +123,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 700 0 0 {name=MPTB W=1 L=0.35 nf=1 mult=
 C {lab_pin.sym} 1020 730 0 1 {name=l85 lab=B}
 C {lab_pin.sym} 980 700 0 0 {name=l86 lab=PHBB}
 C {lab_pin.sym} 1020 670 0 1 {name=l87 lab=Y}
-C {lab_pin.sym} 1020 700 0 1 {name=l88 lab=VDDA}
+C {lab_pin.sym} 1020 700 0 1 {name=l88 lab=B}
 T {gate B: same size as gate A} 760 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 1100 0 0 {name=Cw_SELB value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 1070 0 1 {name=l89 lab=SELB}
-C {lab_pin.sym} 100 1130 0 1 {name=l90 lab=VSS}
-C {devices/capa.sym} 250 1100 0 0 {name=Cw_PHA value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 250 1070 0 1 {name=l91 lab=PHA}
-C {lab_pin.sym} 250 1130 0 1 {name=l92 lab=VSS}
-C {devices/capa.sym} 400 1100 0 0 {name=Cw_PHB value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1070 0 1 {name=l93 lab=PHB}
-C {lab_pin.sym} 400 1130 0 1 {name=l94 lab=VSS}
-C {devices/capa.sym} 550 1100 0 0 {name=Cw_PHAB value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 550 1070 0 1 {name=l95 lab=PHAB}
-C {lab_pin.sym} 550 1130 0 1 {name=l96 lab=VSS}
-C {devices/capa.sym} 700 1100 0 0 {name=Cw_PHBB value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 1070 0 1 {name=l97 lab=PHBB}
-C {lab_pin.sym} 700 1130 0 1 {name=l98 lab=VSS}
-C {devices/capa.sym} 850 1100 0 0 {name=Cw_FBA value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 850 1070 0 1 {name=l99 lab=FBA}
-C {lab_pin.sym} 850 1130 0 1 {name=l100 lab=VSS}
-C {devices/capa.sym} 1000 1100 0 0 {name=Cw_FBB value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1070 0 1 {name=l101 lab=FBB}
-C {lab_pin.sym} 1000 1130 0 1 {name=l102 lab=VSS}
-C {devices/capa.sym} 1150 1100 0 0 {name=Cw_mA value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1150 1070 0 1 {name=l103 lab=mA}
-C {lab_pin.sym} 1150 1130 0 1 {name=l104 lab=VSS}
-C {devices/capa.sym} 1300 1100 0 0 {name=Cw_mB value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 1070 0 1 {name=l105 lab=mB}
-C {lab_pin.sym} 1300 1130 0 1 {name=l106 lab=VSS}
-T {estimated wire load, 2 fF a net} 100 1160 0 0 0.2 0.2 {}
+T {pfet wells on B (VSTOP, the highest tap), so no junction
+conducts into VDDA while VREF leads the supply} 400 780 0 0 0.2 0.2 {}

@@ -244,95 +244,16 @@ C {lab_pin.sym} 800 970 0 1 {name=l174 lab=B}
 C {lab_pin.sym} 800 1030 0 1 {name=l175 lab=BS}
 C {lab_pin.sym} 780 1000 0 0 {name=l176 lab=VSS}
 T {series poly ~0.7k: flattens Ron over corners} 840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=MSN W=4.5 L=0.25 nf=1 mult=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0.06444 nrs=0.06444 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=MSN W=5 L=0.25 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l177 lab=BS}
 C {lab_pin.sym} 980 1000 0 0 {name=l178 lab=GN}
 C {lab_pin.sym} 1020 1030 0 1 {name=l179 lab=A}
 C {lab_pin.sym} 1020 1000 0 1 {name=l180 lab=VSS}
-T {switch NMOS: Ron 1-2k at 0.7 V, L above min for leakage} 1040 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MSP W=2 L=0.35 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {switch NMOS: Ron 1-2k at 0.7 V over every crossing, L above min for leakage} 1040 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MSP W=2 L=0.35 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 1 {name=l181 lab=BS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l182 lab=GP}
 C {lab_pin.sym} 1220 970 0 1 {name=l183 lab=A}
 C {lab_pin.sym} 1220 1000 0 1 {name=l184 lab=VDDA}
-T {switch PMOS: complementary injection} 1240 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1000 0 0 {name=Cw_RSTB m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 970 0 1 {name=l185 lab=RSTB}
-C {lab_pin.sym} 1400 1030 0 1 {name=l186 lab=VSS}
-T {wire load est.} 1420 1040 0 0 0.2 0.2 {}
-C {capa.sym} 0 1200 0 0 {name=Cw_T0 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1170 0 1 {name=l187 lab=T0}
-C {lab_pin.sym} 0 1230 0 1 {name=l188 lab=VSS}
-T {wire load est.} 20 1240 0 0 0.2 0.2 {}
-C {capa.sym} 200 1200 0 0 {name=Cw_A1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1170 0 1 {name=l189 lab=A1}
-C {lab_pin.sym} 200 1230 0 1 {name=l190 lab=VSS}
-T {wire load est.} 220 1240 0 0 0.2 0.2 {}
-C {capa.sym} 400 1200 0 0 {name=Cw_B1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1170 0 1 {name=l191 lab=B1}
-C {lab_pin.sym} 400 1230 0 1 {name=l192 lab=VSS}
-T {wire load est.} 420 1240 0 0 0.2 0.2 {}
-C {capa.sym} 600 1200 0 0 {name=Cw_T1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1170 0 1 {name=l193 lab=T1}
-C {lab_pin.sym} 600 1230 0 1 {name=l194 lab=VSS}
-T {wire load est.} 620 1240 0 0 0.2 0.2 {}
-C {capa.sym} 800 1200 0 0 {name=Cw_A2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1170 0 1 {name=l195 lab=A2}
-C {lab_pin.sym} 800 1230 0 1 {name=l196 lab=VSS}
-T {wire load est.} 820 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1200 0 0 {name=Cw_B2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1170 0 1 {name=l197 lab=B2}
-C {lab_pin.sym} 1000 1230 0 1 {name=l198 lab=VSS}
-T {wire load est.} 1020 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1200 0 0 {name=Cw_T2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1170 0 1 {name=l199 lab=T2}
-C {lab_pin.sym} 1200 1230 0 1 {name=l200 lab=VSS}
-T {wire load est.} 1220 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1200 0 0 {name=Cw_A3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1170 0 1 {name=l201 lab=A3}
-C {lab_pin.sym} 1400 1230 0 1 {name=l202 lab=VSS}
-T {wire load est.} 1420 1240 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=Cw_B3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1370 0 1 {name=l203 lab=B3}
-C {lab_pin.sym} 0 1430 0 1 {name=l204 lab=VSS}
-T {wire load est.} 20 1440 0 0 0.2 0.2 {}
-C {capa.sym} 200 1400 0 0 {name=Cw_T3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1370 0 1 {name=l205 lab=T3}
-C {lab_pin.sym} 200 1430 0 1 {name=l206 lab=VSS}
-T {wire load est.} 220 1440 0 0 0.2 0.2 {}
-C {capa.sym} 400 1400 0 0 {name=Cw_DLY0B m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1370 0 1 {name=l207 lab=DLY0B}
-C {lab_pin.sym} 400 1430 0 1 {name=l208 lab=VSS}
-T {wire load est.} 420 1440 0 0 0.2 0.2 {}
-C {capa.sym} 600 1400 0 0 {name=Cw_DLY1B m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1370 0 1 {name=l209 lab=DLY1B}
-C {lab_pin.sym} 600 1430 0 1 {name=l210 lab=VSS}
-T {wire load est.} 620 1440 0 0 0.2 0.2 {}
-C {capa.sym} 800 1400 0 0 {name=Cw_M01 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1370 0 1 {name=l211 lab=M01}
-C {lab_pin.sym} 800 1430 0 1 {name=l212 lab=VSS}
-T {wire load est.} 820 1440 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1400 0 0 {name=Cw_M23 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1370 0 1 {name=l213 lab=M23}
-C {lab_pin.sym} 1000 1430 0 1 {name=l214 lab=VSS}
-T {wire load est.} 1020 1440 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1400 0 0 {name=Cw_MS m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1370 0 1 {name=l215 lab=MS}
-C {lab_pin.sym} 1200 1430 0 1 {name=l216 lab=VSS}
-T {wire load est.} 1220 1440 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1400 0 0 {name=Cw_MSB m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1370 0 1 {name=l217 lab=MSB}
-C {lab_pin.sym} 1400 1430 0 1 {name=l218 lab=VSS}
-T {wire load est.} 1420 1440 0 0 0.2 0.2 {}
-C {capa.sym} 0 1600 0 0 {name=Cw_GP m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1570 0 1 {name=l219 lab=GP}
-C {lab_pin.sym} 0 1630 0 1 {name=l220 lab=VSS}
-T {wire load est.} 20 1640 0 0 0.2 0.2 {}
-C {capa.sym} 200 1600 0 0 {name=Cw_GN m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1570 0 1 {name=l221 lab=GN}
-C {lab_pin.sym} 200 1630 0 1 {name=l222 lab=VSS}
-T {wire load est.} 220 1640 0 0 0.2 0.2 {}
-C {capa.sym} 400 1600 0 0 {name=Cw_BS m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1570 0 1 {name=l223 lab=BS}
-C {lab_pin.sym} 400 1630 0 1 {name=l224 lab=VSS}
-T {wire load est.} 420 1640 0 0 0.2 0.2 {}
+T {switch PMOS: complementary injection; standard Vt, since an lvt
+device leaked 150 pA into A at ff, 105 C, 1.62 V} 1240 1040 0 0 0.2 0.2 {}

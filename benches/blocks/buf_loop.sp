@@ -1,11 +1,8 @@
 felt_buf loop gain (broken at INN), offset, load regulation, current
 .param vdd=1.8
-* bias lines as the contract: 1 uA into a W=4/L=2 pfet_01v8_lvt diode (PB), W=2/L=2 nfet_01v8 diode (NB)
+* bias from felt_bias, so margins and current follow the corner
 VDD VDDA 0 {vdd}
-IPB PB 0 1u
-XPB PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-INB VDDA NB 1u
-XNB NB NB 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XBIAS VDDA 0 PB NB felt_bias
 VINP INP 0 0.2
 VSG SG 0 0.7
 * copy 1: sensor 100 kOhm, copy 2: 20 MOhm; 10 pF on OUT; loop closed at DC through 1 GH, opened for ac
@@ -99,5 +96,8 @@ echo "sat_mn2_mv = $&op1.sat_mn2_mv"
 echo "sat_mn3_mv = $&op1.sat_mn3_mv"
 echo "sat_mo_mv = $&op1.sat_mo_mv"
 echo "sat_mp1_100k_mv = $&op1.sat_mp1_100k_mv"
+compose sats values $&op1.sat_mt_mv $&op1.sat_mp1_mv $&op1.sat_mp2_mv $&op1.sat_mn1_mv $&op1.sat_mn2_mv $&op1.sat_mn3_mv $&op1.sat_mo_mv $&op1.sat_mp1_100k_mv
+let sat_min_mv = vecmin(sats)
+echo "sat_min_mv = $&sat_min_mv"
 .endc
 .end

@@ -1,12 +1,9 @@
 felt_cmp operating point: saturation margins of the signal path at INN = 0.75 V and 1.25 V, INP 20 mV either side
 .param vdd=1.8
 
-* BIAS: the contract's unit devices at 1 uA
+* BIAS from felt_bias, so each margin is taken at the current the corner really gives
 vdda VDDA 0 {vdd}
-ipb PB 0 1u
-xpb PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-inb VDDA NB 1u
-xnb NB NB 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xbias VDDA 0 PB NB felt_bias
 
 * FOUR COPIES, each loaded by a controller input
 vn_lo_below inn_lo_below 0 0.75

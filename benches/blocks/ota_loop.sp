@@ -2,11 +2,9 @@ felt integrator loop gain: felt_ota + felt_cint + felt_rst, loop broken at the O
 .param vdd=1.8
 .param vset=1.25 rs=100k gsv=1 vrst=0 vr0=0
 Vdd vdda 0 {vdd}
+* bias from felt_bias on its own supply, so the OTA's current stays apart
 Vbias vddb 0 {vdd}
-Ipb pb 0 1u
-XPB pb pb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
-Inb vddb nb 1u
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+XBIAS vddb 0 pb nb felt_bias
 Vvg vg 0 0.7
 XOTA vdda 0 pb nb vg inn out felt_ota
 * probe: v(inn) = v(sns) + ac; loop gain T = -v(sns)/v(inn)
@@ -20,7 +18,7 @@ Vdrv drv 0 0.2
 Ccmp out 0 0.5p
 * reset switch, closed when vrst = vdd; DLY = 0
 Vrst rst 0 pwl(0 {vr0*vdd} 20n {vr0*vdd} 20.2n {vrst*vdd})
-.nodeset v(sns)=0.7 v(xota.x)=0.62 v(inn)=0.7
+.nodeset v(sns)=0.7 v(xota.x)=0.62 v(inn)=0.7 v(out)={vset}
 XRST vdda 0 rst 0 0 sns out felt_rst
 * DC current into SNS_IN that sets OUT = vset: the sensor current plus a servo bounded to 20% behind a 1e9 s low-pass (fixed in ac and tran)
 Eerr e 0 out 0 1

@@ -2,12 +2,9 @@ felt_ota open-loop gain and supply current
 .param vdd=1.8
 .param vset=0.75 iload=0
 Vdd vdda 0 {vdd}
+* bias from felt_bias on its own supply, so the OTA's current stays apart
 Vbias vddb 0 {vdd}
-* bias lines as felt_bias gives them
-Ipb pb 0 1u
-XPB pb pb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
-Inb vddb nb 1u
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+XBIAS vddb 0 pb nb felt_bias
 Vinp inp 0 0.7
 * DC servo through a very slow low-pass sets OUT = vset, open at every measured frequency
 Eerr e 0 out 0 1

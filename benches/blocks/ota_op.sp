@@ -2,11 +2,8 @@ felt_ota operating point: saturation margins at OUT 0.75 and 1.25 V, 5 uA sensor
 .param vdd=1.8
 .param vset=0.75 iload=5e-6
 Vdd vdda 0 {vdd}
-Vbias vddb 0 {vdd}
-Ipb pb 0 1u
-XPB pb pb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
-Inb vddb nb 1u
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+* bias from felt_bias, so each margin is taken at the current the corner really gives
+XBIAS vdda 0 pb nb felt_bias
 Vinp inp 0 0.7
 Eerr e 0 out 0 1
 Rf e f 1
@@ -20,6 +17,8 @@ foreach vsv 0.75 1.25
   alterparam vset = $vsv
   reset
   op
+  let vos_mv = (v(inn) - v(inp))*1000
+  echo "vos_mv = $&vos_mv"
   echo "OUT = $&v(out)  TAIL = $&v(xdut.tail)  X = $&v(xdut.x)  D1 = $&v(xdut.d1)  idd_ua = $&i(vdd)"
   let vds_ = abs(@m.xdut.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds])
   let vdsat_ = abs(@m.xdut.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -53,7 +52,13 @@ foreach vsv 0.75 1.25
   let vdsat_ = abs(@m.xdut.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let mg_mc1 = vds_ - vdsat_
   echo "mc1 id_ua = $&@m.xdut.xmc1.msky130_fd_pr__nfet_01v8_lvt[id] vds = $&vds_ vdsat = $&vdsat_ vgs = $&@m.xdut.xmc1.msky130_fd_pr__nfet_01v8_lvt[vgs] vth = $&@m.xdut.xmc1.msky130_fd_pr__nfet_01v8_lvt[vth] gm = $&@m.xdut.xmc1.msky130_fd_pr__nfet_01v8_lvt[gm] gds = $&@m.xdut.xmc1.msky130_fd_pr__nfet_01v8_lvt[gds]"
-  echo "margins_v (mt1 m1a m2a m3 m4 m6a ml1 mc1): $&mg_mt1 $&mg_m1a $&mg_m2a $&mg_m3 $&mg_m4 $&mg_m6a $&mg_ml1 $&mg_mc1"
+  compose margins values $&mg_mt1 $&mg_m1a $&mg_m2a $&mg_m3 $&mg_m4 $&mg_m6a $&mg_ml1 $&mg_mc1
+  let margins = margins*1000
+  echo "sat_mv (mt1 m1a m2a m3 m4 m6a ml1 mc1): $&margins"
+  let sat_m6a_mv = mg_m6a*1000
+  let sat_min_mv = vecmin(margins)
+  echo "sat_m6a_mv = $&sat_m6a_mv"
+  echo "sat_min_mv = $&sat_min_mv"
 end
 .endc
 .end

@@ -2,12 +2,8 @@ felt integrator ramp: input error VG - SNS_IN during the ramp (felt_ota + felt_c
 .param vdd=1.8
 .param rs=100k
 Vdd vdda 0 {vdd}
-Vbias vddb 0 {vdd}
-* bias lines as felt_bias gives them
-Ipb pb 0 1u
-XPB pb pb vddb vddb sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
-Inb vddb nb 1u
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
+* bias from felt_bias itself, so the lag follows its current over T and V
+XBIAS vdda 0 pb nb felt_bias
 * integrator: INP at VG, INN on the summing node
 Vvg vg 0 0.7
 XOTA vdda 0 pb nb vg sns out felt_ota
@@ -35,6 +31,9 @@ meas tran vg_err_mv avg verr from=$&t08 to=$&t12
 meas tran vg_err_pk_mv max verr from=300n to=$&t12
 let tr_ns = (t12 - t08)*1e9
 echo "ramp_100k_ns = $&tr_ns"
+* the lag's time offset: the summing-node error over the sensor's 0.5 V, times R C
+let lag_ns = vg_err_mv/500 * 100e3 * 10e-12 * 1e9
+echo "lag_100k_ns = $&lag_ns"
 * 1 MOhm: slope 50 mV/us
 alterparam rs = 1Meg
 reset

@@ -55,5 +55,19 @@ echo "dly3_ns = $&dd"
 echo "step1_ns = $&s1n"
 echo "step2_ns = $&s2n"
 echo "step3_ns = $&s3n"
+* Release phases over one 20 ns clock: the taps after the rising edge, then after the
+* falling edge 10 ns later. The widest gap between neighbours is the phase step.
+let gap = 10 - (dl[3] - dl[0])
+let phase_gap_ns = s1n
+if s2n > phase_gap_ns
+  let phase_gap_ns = s2n
+end
+if s3n > phase_gap_ns
+  let phase_gap_ns = s3n
+end
+if gap > phase_gap_ns
+  let phase_gap_ns = gap
+end
+echo "phase_gap_ns = $&phase_gap_ns"
 .endc
 .end

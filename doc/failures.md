@@ -94,9 +94,19 @@ voltage. The OTA now reaches about 20 MHz: more tail current and input pair, a s
 stage of four 10/0.5 devices with less gate capacitance, a 1.0 pF Miller capacitor with
 an 18 kOhm nulling resistor, and a doubled mirror that also takes its systematic offset
 from about 1 mV to under 0.4 mV. The summing node now sits 3.5 to 4.2 mV low at
-100 kOhm (`ota_ramp` block bench), the OTA draws 62 uA at tt, and the span bench reads
-100 kOhm to 0.0%. The integrator's phase margin fell from 92 to 72 degrees at worst,
-and in reset from 61 to 59, both still above their rows.
+100 kOhm (`ota_ramp` block bench) and the OTA draws 62 uA at tt. The integrator's phase
+margin fell from 92 to 72 degrees at worst, and in reset from 61 to 59, both still above
+their rows.
+
+The span bench's reading of exactly 200 counts at 100 kOhm was no proof of the fix. It
+read four ramps, which use only the four rising-edge release phases; every start
+crossing fell on the same side of the sampling edge, every ramp counted 50, and the
+analog window was still 1.0% long. The span bench now reads 100 kOhm over eight ramps
+(every release phase) and prints the analog window from the comparator's edges beside
+the count: at tt the window is 0.84% long (the lag's 7.6 ns time offset and Cint's
+10.003 pF) and the count 1.0% long, with 0.16% of quantisation. The trim's offset term
+takes the lag out; what stays is its drift, under 2 ns within each process
+(`ota_ramp.lag_100k_ns`, see the README).
 
 ## Phase margin read past a full turn
 With the faster OTA the stability bench printed 440 degrees for the integrator at
