@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
 RESULTS  := build/test/results
 
-.PHONY: all netlist rtl layout demo crossings opcheck mismatch sensorfault halfswitch test own-tests signoff-run clean
+.PHONY: all netlist rtl layout layout-png demo crossings opcheck mismatch sensorfault halfswitch test own-tests signoff-run clean
 
 all: netlist rtl layout
 
@@ -30,6 +30,10 @@ build/layout/felt_core.gds: $(LAYOUT_SCRIPTS)
 	rm -f build/layout/*.mag build/layout/felt_core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/felt_core.tcl >magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no felt_core.gds"; tail -20 build/layout/magic.log; exit 1; }
+
+# The layout's picture for the README, outside CI (a generated file, committed)
+layout-png: build/layout/felt_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt_core.gds doc/plots/felt_core_layout.png
 
 # The core's schematic with its leaves, for its own configuration
 build/netlist/felt_core.spice: spice/felt_core.spice $(NETLISTS)
@@ -117,6 +121,9 @@ own-tests:
 	@if tclsh tests/measure.test >build/test/measure.log 2>&1 && grep -q "Failed	0" build/test/measure.log; \
 	  then echo "measure PASS" >>$(RESULTS); else echo "measure FAIL" >>$(RESULTS); fi
 	@tail -1 build/test/measure.log
+	@if tclsh tests/flow.test >build/test/flow.log 2>&1 && grep -q "Failed	0" build/test/flow.log; \
+	  then echo "flow-reports PASS" >>$(RESULTS); else echo "flow-reports FAIL" >>$(RESULTS); fi
+	@tail -1 build/test/flow.log
 	@iverilog -g2012 -o build/test/ctrl_tb.vvp tests/ctrl/felt_ctrl_tb.sv $(RTL) && vvp -n build/test/ctrl_tb.vvp >build/test/ctrl.log 2>&1; \
 	  if grep -q "^[0-9]* passed, 0 failed" build/test/ctrl.log; \
 	  then echo "controller PASS" >>$(RESULTS); else echo "controller FAIL" >>$(RESULTS); fi

@@ -49,6 +49,11 @@ xi5 VDDA 0 VREF stab_rig rsens=100k servo=0 rdc=1e15 rst=1 ai=1
 xb1 VDDA 0 VREF stab_rig rsens=100k ab=1
 xb2 VDDA 0 VREF stab_rig rsens=20meg ab=1
 
+* Each servo's output level is given to the operating point: without it one mismatch
+* sample at tt found no operating point and left OUT below ground.
+.nodeset v(xi1.out)=0.75 v(xi2.out)=1.25 v(xi3.out)=0.75 v(xi4.out)=1.25
++ v(xi1.sns_in)=0.7 v(xi2.sns_in)=0.7 v(xi3.sns_in)=0.7 v(xi4.sns_in)=0.7
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed by reading before any circuit was drawn, and a second review
-of the plan and the specification followed. Each case below held for the plan as it
-stood. The table gives the failing case, its severity, the fix, and the test or run
+of the plan and the specification followed (R1 to R8). S1 and S2 were found later, in
+simulation. V1 to V8 come from a review of the first whole circuit on transistors, by
+reading its netlists, benches and a 100 kOhm waveform. Each case below held for the
+design as it stood. The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the case stands in
 ``signoff/pending``.
 
@@ -32,8 +34,9 @@ that covers it. Where that test is not built yet, the case stands in
      - The ramp is timed between two ladder taps (VSTART, VSTOP) by one comparator
        whose reference ``felt_refsel`` switches, so pedestal, release instant, lag,
        offset and delay cancel to first order.
-     - ``supply`` and ``ripple`` rows. The run with the switch at half width is
-       pending (not built yet).
+     - ``supply`` and ``ripple`` rows. ``make halfswitch``: the switch's two devices at
+       half width move the 1 MOhm ramp at tt from 10.012 to 10.013 us at 1.62 V and
+       from 10.013 to 10.012 us at 1.98 V, 0.01% against 0.1%.
    * - R3
      - A model bench that simulates blocks only at the corner's own temperature and
        supply cannot show a trim held over temperature and supply.
@@ -87,7 +90,7 @@ that covers it. Where that test is not built yet, the case stands in
        synchronised comparator reads low; a reset that never sees it low ends the
        reading with ``err_short`` after 256 clocks.
      - ``tests/ctrl`` (slow comparator recovery, comparator stuck high);
-       ``restart_100k`` row (``span`` at 100 kOhm over four ramps).
+       ``release_after_recovery`` row (``span``, 100 kOhm over eight ramps, at every corner).
    * - S2
      - Found in simulation, not by the review: the comparator's input capacitance
        couples OUT through REF, ``felt_refsel`` and the VSTART tap along the ladder
@@ -98,3 +101,64 @@ that covers it. Where that test is not built yet, the case stands in
      - Ladder units of 2.5 kOhm (20 uA from the reference), a fourth of the coupling.
      - ``stability`` bench (``integrator_pm`` at OUT = 0.75 V);
        ``doc/failures.md``.
+   * - V1
+     - The saturation-margin benches ran on an ideal 1 uA bias, while ``felt_bias``
+       gives 0.75 uA at ss_cold and 1.55 uA at ff_hot, and no bench ran ff at 1.62 V.
+     - Row at risk
+     - The margin benches (``ota_op``, ``buf_loop``, ``cmp_op``) and the OTA's gain and
+       loop benches are biased by ``felt_bias``. The smallest margins over nine
+       corners are 36 mV (OTA M6, ss with low passives at 105 C), 48 mV (buffer,
+       ff_hot) and 61 mV (comparator); every device stays saturated.
+     - ``make opcheck`` and ``make crossings`` (the ``block_*_saturation`` rows of
+       ``corners/crossings.toml``).
+   * - V2
+     - The start-up chain's pfet_01v8 at W = 0.42, L = 20 sits in a model bin with a
+       negative Pclm at ss and -40 C; signoff runs with the model check off.
+     - Non-physical simulation
+     - Six devices of L = 10 in series.
+     - ``make opcheck`` reruns the ``modelcheck`` bench with ngspice's check on at
+       nine corners and fails on a Fatal line.
+   * - V3
+     - The 100 kOhm reading used four ramps, so four of the eight release phases,
+       and its count of exactly 200 hid an analog window 1.0% long.
+     - Wrong evidence
+     - ``span`` reads 100 kOhm over eight ramps and prints the analog windows from the
+       comparator's edges beside the count. The release taps are 2.3 to 3.3 ns over
+       nine corners, and the widest phase gap stays at or under 3.7 ns against R1's
+       4 ns.
+     - ``release_phases`` row (count against the analog windows, 0.4%, every corner);
+       ``block_release_phase_gap`` in ``make crossings``.
+   * - V4
+     - Moving the ripple's phase moves both crossings together, so their errors
+       cancel. A ripple 0.5% off 10 MHz puts them half a period apart.
+     - Row at risk
+     - None needed: the detuned ripple shifts the 1 MOhm ramp by 0.07% at tt.
+     - ``ripple_detuned`` row and its stretch row (``detuned`` bench, 9.95 and
+       10.05 MHz, four phases each, every corner).
+   * - V5
+     - The integrator lag's time offset, 1/(2 pi GBW), drifts with temperature and
+       supply inside one process, straight into the 100 kOhm trimmed error.
+     - Budget
+     - None needed: within each process the offset moves by at most 1.6 ns (ss),
+       under the 2 ns (0.2% of 100 kOhm) that the budget allows.
+     - ``ota_ramp`` block bench (``lag_100k_ns``) at 27 C / 1.8 V and the four
+       extremes of each process; README.
+   * - V6
+     - ``felt_refsel``'s pfets had their wells on VDDA, so with VREF up first the
+       ladder fed VDDA through their junctions.
+     - Start-up at risk
+     - The wells are on VSTOP, the highest tap, above every p+ they hold.
+     - ``reference_first`` row (``startup`` bench, VDDA from a source that cannot sink
+       current, held at 0 V for 20 us under a live reference).
+   * - V7
+     - Six mismatch samples could not show where the 1 MOhm rows fall; the ripple
+       run already reached 0.108% against the 0.1% stretch.
+     - Evidence
+     - Thirty fixed-seed samples at tt.
+     - ``make mismatch``; README.
+   * - V8
+     - Since the ladder change VREF carries 20 uA (62.5 kOhm), and the bench's 1 kOhm
+       source drops 20 mV.
+     - Datasheet
+     - The ratio cancels the drop; the datasheet states the load.
+     - ``convert`` prints ``iref_ua``.

@@ -1,0 +1,6 @@
+# PORT BUDGETS FROM THE BUILT TREE
+set ::clock_tree_built 1
+read_sdc $::env(FELT_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

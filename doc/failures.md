@@ -141,3 +141,45 @@ output current, OUT was slow enough for the comparator to fall and rise again, a
 window under 32 clocks gave err_short. The controller now ends the reading with
 err_short when the comparator is still high a full shortest window (32 clocks) after the
 start crossing (`tests/ctrl` has that case).
+
+## Start-up chain in a bin with a negative Pclm
+The start-up sense chain of `felt_bias` was three pfet_01v8 of W = 0.42, L = 20 in
+series. At ss and -40 C that geometry's model bin has Pclm = -0.00102, which ngspice's
+own parameter check stops on; signoff runs with the check off, so the simulation went
+on with a non-physical output conductance. The chain is now six devices of L = 10
+(the same 60 um of gate), whose bin passes the check at all nine corners of
+`make opcheck`, which reruns the whole netlist with the check on.
+
+## Reset switch pfet leaking at ff, 105 C, 1.62 V
+At the crossing of the fast process, 105 C and the low supply, `rst_leak` read 151 pA
+into the summing node against the switch's 50 pA budget (9.6 pA at ff_hot, 1.98 V). The
+switch's pfet was an lvt device whose gate sits at VDDA when off; at 1.62 V its
+gate is only 0.37 V above OUT = 1.25 V, so it conducted in weak inversion. It is now a
+standard-Vt pfet_01v8 (7.9 pA at that crossing), and the switch's nfet is 5 um wide
+instead of 4.5 um, so that Ron stays between 1.05 and 1.94 kOhm at every crossing.
+
+## Reference leading the supply
+`felt_refsel`'s pfets had their well on VDDA and their p+ on the ladder's taps. With
+VREF up while VDDA was still held at 0 V, those junctions carried the ladder's current
+into VDDA and lifted it to 0.47 V (startup bench, with a VDDA source that cannot sink
+current). The startup bench's ideal VDDA source had absorbed that current. The wells
+are now on VSTOP, the highest tap, and VDDA stays at 0 V until its source rises
+(`reference_first` row).
+
+## False operating point in the OTA's loop bench
+At ss with low passives and -40 C, `ota_loop` found its operating point at
+R = 100 kOhm, OUT = 0.75 V with OUT at the rail, where the bench's bounded DC servo
+cannot pull it back, and its ac measure found no crossover. The same netlist at
+ss_cold converged normally. The bench now sets OUT's node to its target before the
+operating point.
+
+## Resistors lost their implant in the written GDS
+Writing the GDS after Magic's full DRC style had been loaded dropped the high-po
+resistor marker layer, so every res_high_po extracted as a generic poly resistor and
+LVS failed. The layout scripts write the GDS before any DRC style is loaded.
+
+## Extraction cost the integrator 8 degrees
+On the extracted core the integrator's worst phase margin at ff_hot is 61.4 degrees
+against 69.7 on the schematic, and in reset 54.6 against 57.8. Both rows still hold.
+The wiring adds about 0.5 pF of OTA-internal capacitance (the Miller node's and the
+pair's tail well). No change was made.
