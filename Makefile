@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
 RESULTS  := build/test/results
 
-.PHONY: all netlist rtl layout layout-png demo crossings opcheck mismatch sensorfault halfswitch test own-tests signoff-run clean
+.PHONY: all netlist rtl layout layout-png demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
 
 all: netlist rtl layout
 
@@ -91,6 +91,13 @@ mismatch: all
 	signoff sim signoff/felt.toml ota_op buf_loop cmp_dc --corner tt --samples 30 --out build/mismatch/offsets | tee build/mismatch/offsets.log
 	signoff sim signoff/felt.toml convert supply ripple detuned stability --corner tt --samples 30 --out build/mismatch/rows | tee build/mismatch/rows.log
 
+# HELD-OUT RESISTANCES
+# The model and the transistors at 330 kOhm and 4.7 MOhm, which neither the trim nor
+# the agreement uses.
+heldout: all
+	signoff sim signoff/felt.toml model_heldout --corner ss_cold --out build/heldout/ss_cold
+	signoff sim signoff/felt.toml model_heldout --corner ff_hot --out build/heldout/ff_hot
+
 # SENSOR FAULTS
 # A shorted and then an open sensor on the whole circuit: about 25 minutes a corner.
 sensorfault: all
@@ -124,6 +131,12 @@ own-tests:
 	@if tclsh tests/flow.test >build/test/flow.log 2>&1 && grep -q "Failed	0" build/test/flow.log; \
 	  then echo "flow-reports PASS" >>$(RESULTS); else echo "flow-reports FAIL" >>$(RESULTS); fi
 	@tail -1 build/test/flow.log
+	@if tclsh tests/model.test >build/test/model.log 2>&1 && grep -q "Failed	0" build/test/model.log; \
+	  then echo "model-measure PASS" >>$(RESULTS); else echo "model-measure FAIL" >>$(RESULTS); fi
+	@tail -1 build/test/model.log
+	@if tclsh tests/logic.test >build/test/logic.log 2>&1 && grep -q "Failed	0" build/test/logic.log; \
+	  then echo "logic-measure PASS" >>$(RESULTS); else echo "logic-measure FAIL" >>$(RESULTS); fi
+	@tail -1 build/test/logic.log
 	@iverilog -g2012 -o build/test/ctrl_tb.vvp tests/ctrl/felt_ctrl_tb.sv $(RTL) && vvp -n build/test/ctrl_tb.vvp >build/test/ctrl.log 2>&1; \
 	  if grep -q "^[0-9]* passed, 0 failed" build/test/ctrl.log; \
 	  then echo "controller PASS" >>$(RESULTS); else echo "controller FAIL" >>$(RESULTS); fi
