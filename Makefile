@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
 RESULTS  := build/test/results
 
-.PHONY: all netlist rtl layout layout-png demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
+.PHONY: all netlist rtl layout layout-png plots demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
 
 all: netlist rtl layout
 
@@ -34,6 +34,14 @@ build/layout/felt_core.gds: $(LAYOUT_SCRIPTS)
 # The layout's picture for the README, outside CI (a generated file, committed)
 layout-png: build/layout/felt_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt_core.gds doc/plots/felt_core_layout.png
+
+# The datasheet's plots, outside CI (generated files, committed): from the last
+# `signoff run signoff/felt.toml` in build/signoff/felt and a leakage sweep over temperature.
+plots:
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	test -f build/signoff/felt/report.json || { echo "plots: run signoff run signoff/felt.toml first"; exit 1; }
+	signoff sim signoff/felt.toml leakage --corner tt --at temp=-40,-10,27,65,105 --out build/plots/leakage_tt
+	tclsh scripts/plots.tcl build/signoff/felt build/plots/leakage_tt doc/plots
 
 # The core's schematic with its leaves, for its own configuration
 build/netlist/felt_core.spice: spice/felt_core.spice $(NETLISTS)

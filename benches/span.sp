@@ -25,6 +25,7 @@ csi  SNS_IN 0 10p
 xdut VDDA 0 VREF SNS_DRV SNS_IN RST DLY1 DLY0 SEL CMP felt
 
 * CONTROLLER: nramp = 7, then 0
+* The 20 MOhm ramp lasts up to 260 us (ss_cold, Cint 12% high on the extracted core).
 vrstn RSTN  0 pwl(0 0 200n 0 201n {vddd})
 vstrt START 0 pwl(0 0 1u 0 1.001u {vddd} 1.1u {vddd} 1.101u 0 22u 0 22.001u {vddd} 22.1u {vddd} 22.101u 0)
 vnr5 NR5 0 0
@@ -41,7 +42,7 @@ xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE E
 set wr_singlescale
 set wr_vecnames
 save v(DONE) v(COUNT) v(START) v(RST) v(SEL) v(CMP) i(vdda)
-tran 5n 255u 0 1n
+tran 5n 300u 0 1n
 wrdata span.dat v(DONE) v(COUNT) v(START) v(RST) v(SEL) v(CMP) i(vdda)
 .endc
 .end
