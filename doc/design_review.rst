@@ -25,8 +25,9 @@ that covers it. Where that test is not built yet, the case stands in
      - Eight start phases: the rising or the falling clock edge, then 0 to 3 taps of
        about 2.5 ns in ``felt_rst``, stepped every ramp.
      - ``tests/ctrl`` checks the release edge and tap of each of eight ramps;
-       ``rst_delay`` block bench prints the taps. The model's ``err_pct`` on a fine
-       R grid is pending (model not built yet).
+       ``rst_delay`` block bench prints the taps; the ``logic`` bench checks the edge
+       and tap of every ramp; ``trimmed_error`` (the ``model`` bench's ``err_pct``, in
+       0.1% steps from 100 to 300 kOhm).
    * - R2
      - The reset switch's pedestal (I times Ron) and the comparator delay drift by
        0.5% to 0.9% of a 100 kOhm reading over temperature and supply.
@@ -43,7 +44,7 @@ that covers it. Where that test is not built yet, the case stands in
      - Row unmeasurable
      - At each process the model bench simulates its blocks at 27 C and 1.8 V and at
        the four temperature and supply extremes.
-     - Pending: the model bench is not built yet.
+     - ``model`` bench: ``trimmed_error`` and ``model_agreement`` at every corner.
    * - R4
      - The loops lay wholly inside cells, so no probe could break them, and with the
        switch open the operating point put OUT at a rail.

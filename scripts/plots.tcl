@@ -40,7 +40,7 @@ proc gnuplot {script} {
 }
 
 set style {
-set terminal pngcairo size 640,400 font "sans,10"
+set terminal pngcairo size 640,400 font "sans,10" noenhanced
 set grid
 set key top left
 }

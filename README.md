@@ -28,47 +28,242 @@ of VSTART to its crossing of VSTOP, and sums 1 to 64 such windows.
 
 ## Results
 
-Every row of `signoff/felt.limits.toml`, with the project's own rows below them. A
-figure from the schematic is a transistor-level simulation of the xschem netlists with
-estimated wire loads and junction areas; no block is drawn yet, so the rows that the
-specification asks of the extracted core stand on the schematic for now.
+Every row of `signoff/felt.limits.toml`, with the project's own rows below them.
+The core (`felt_ota`, `felt_rst`, `felt_cint`, `felt_refsel`, `felt_cmp`) is drawn, and
+every whole-circuit bench simulates its extracted netlist (Magic, capacitance only)
+with the bias, ladder and buffer as schematics. A figure marked "schematic" is from the
+xschem netlists with estimated wire loads and junction areas.
 
-Figures come from `signoff run signoff/felt.toml` (run by `make test`) on the
-schematics, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
-high) and ff_hot (ff, 1.98 V, 105 C, passives low), and six mismatch samples at tt
-where a row asks for them.
+Figures come from `signoff run signoff/felt.toml`, run by `.ci/run` on a clean clone of
+this commit, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
+high) and ff_hot (ff, 1.98 V, 105 C, passives low), with six mismatch samples at tt
+where a row asks for them. Its verdict was `SIGNOFF PASS`. "Extracted core" means that
+the deck simulated the flat Magic extraction of `felt_core` (416 capacitors) with the
+bias, ladder and buffer as schematics; signoff's own table labels such a mixed netlist
+"on the schematic".
 
-| row | limit | tt | worst, where | status | from |
-|---|---|---|---|---|---|
-| ramp_untrimmed: 1 MOhm ramp time | 8 to 12 us | 10.00 us | 11.28 us, ss_cold (8.82 at ff_hot) | met | convert, schematic |
-| ripple_shift: 50 mV, 10 MHz ripple, worst of four phases | 0.5% | 0.064% | 0.077%, ss_cold | met (extracted core not drawn yet) | ripple, schematic |
-| ripple_shift_stretch | 0.1% (stretch) | 0.064% | 0.077%, ss_cold | met | ripple, schematic |
-| ripple_shift_mismatch | 0.5% | | 0.108%, tt sample 5 | met | ripple, schematic |
-| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0072% | 0.0072%, tt | met | supply, schematic |
-| supply_shift_mismatch | 0.5% | | 0.0091%, tt sample 5 | met | supply, schematic |
-| integrator_pm | 55 deg min | 75.7 deg | 69.7 deg, ff_hot | met (extracted core not drawn yet) | stability, schematic |
-| bias_startup: 1 us and 1 ms ramps | 0.95 to 1.05 | 1.000 | 1.000, every corner | met | startup, schematic |
-| leakage: summing node, 105 C | 200 pA | 9.8 pA | 10.0 pA, ss_cold | met (extracted core not drawn yet) | leakage, schematic |
-| trimmed_error | 1.5% | | | pending: model not built | model |
-| supply_current: 100 kOhm sensor included | 150 uA | 91.1 uA | tt only | met | span, schematic |
-| model_agreement | 1% | | | pending: model not built | model |
-| function_typ: 100 kOhm x 4, 20 MOhm x 1, untrimmed | 10% | 0.05% | tt only | met | span, schematic |
-| buffer_pm | 55 deg min | 81.0 deg | 78.3 deg, ff_hot | met | stability, schematic |
-| logic_bench, logic_reset | 0 | | | pending: logic bench not built | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | pending: flow not built | flow |
-| integrator_reset_pm (own) | 45 deg min | 62.6 deg | 57.8 deg, ff_hot | met | stability, schematic |
-| release_after_recovery (own) | 0 | 0 of 5 releases | tt only | met | span, schematic |
+| row | limit | tt | ss_cold | ff_hot | status | from |
+|---|---|---|---|---|---|---|
+| ramp_untrimmed: 1 MOhm ramp time | 8 to 12 us | 10.56 us | 11.82 us | 9.36 us | met | convert, extracted core |
+| ripple_shift: 50 mV, 10 MHz, worst of four phases | 0.5% | 0.041% | 0.046% | 0.025% | met | ripple, extracted core |
+| ripple_shift_stretch | 0.1% (stretch) | 0.041% | 0.046% | 0.025% | met | ripple, extracted core |
+| ripple_shift_mismatch (6 samples, tt) | 0.5% | worst 0.078% | | | met | ripple, extracted core |
+| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.012% | 0.0054% | 0.0016% | met | supply, extracted core |
+| supply_shift_mismatch (6 samples, tt) | 0.5% | worst 0.014% | | | met | supply, extracted core |
+| integrator_pm | 55 deg min | 69.4 deg | 79.2 deg | 61.4 deg | met | stability, extracted core |
+| bias_startup: 1 us, 1 ms and reference-first ramps | 0.95 to 1.05 | 1.000 | 0.99995 | 1.000 | met | startup, extracted core |
+| leakage: summing node, 105 C | 200 pA | 2.26 pA | 2.62 pA | 1.90 pA | met | leakage, extracted core |
+| trimmed_error: 100 kOhm to 20 MOhm, 32 ramps | 1.5% | 0.29% | 0.45% | 0.50% | met | model |
+| supply_current: 100 kOhm sensor included | 150 uA | 89.9 uA | | | met | span, extracted core |
+| model_agreement: 1 MOhm ramp | 1% | 0.030% | 0.011% | 0.028% | met | model against extracted core |
+| function_typ: 100 kOhm x 8, 20 MOhm x 1, untrimmed | 10% | 6.25% | | | met | span, extracted core |
+| buffer_pm | 55 deg min | 81.0 deg | 83.3 deg | 78.3 deg | met | stability, extracted core |
+| logic_bench | 0 | 0 of 1276 checks | | | met | logic, RTL and model |
+| logic_reset | 0 | 0 | | | met | logic, RTL |
+| flow_violations | 0 | 0 | | | met | flow, routed controller |
+| flow_setup_slack (slow and fast) | 0 ns min | 2.63 ns | | | met | flow |
+| flow_hold_slack (slow and fast) | 0 ns min | 0.16 ns | | | met | flow |
+| integrator_reset_pm (own) | 45 deg min | 60.6 deg | 63.8 deg | 54.6 deg | met | stability, extracted core |
+| release_after_recovery (own) | 0 | 0 of 9 releases | 0 | 0 | met | span, extracted core |
+| release_phases (own): count against analog windows | 0.4% | 0.020% | 0.19% | 0.11% | met | span, extracted core |
+| reference_first (own): VDDA held at 0 V | 0.1 V | 0.0 V | 0.0 V | 0.0 V | met | startup, extracted core |
+| ripple_detuned (own): 9.95 and 10.05 MHz | 0.5% | 0.026% | 0.023% | 0.060% | met | detuned, extracted core |
+| ripple_detuned_stretch (own) | 0.1% (stretch) | 0.026% | 0.023% | 0.060% | met | detuned, extracted core |
+| core_leakage (felt_core.toml, own) | 50 pA | 2.26 pA at 105 C | 2.62 pA | 1.90 pA | met | core_leakage, extracted core alone |
 
-The 100 kOhm reading of the span bench is 200 counts for an ideal 200, and the
-20 MOhm reading 10005 for 10000. `make demo` reads 1 MOhm as 1000 kOhm (1000 counts
-over two ramps).
-A shorted and then an open sensor, read by the whole circuit and its controller at
-ss_cold and ff_hot (`make sensorfault`, about 25 minutes a corner, outside CI), end
-with err_short and err_open, and with no wrong flag, at both corners (schematic, run
-on the committed circuit and controller).
+The planted faults are caught: the OTA's Miller capacitor at a quarter of its area
+(schematic and layout) takes `integrator_pm` to 18 degrees, the release phase that
+loses its carry into the edge bit fails `logic_bench`, and the OTA's output vias left
+out fail LVS in `felt_core.toml`.
 
-The rows not met, and every part not built yet, are listed in `signoff/pending`,
-which `make test` prints through `signoff run`.
+Cint on the extracted core is about 10.55 pF at tt, not 10.00 pF: Magic extracts
+538 fF between the array's plates beside its 16 units, 444 fF of which it also finds
+for a bare kit unit, and the rest is wiring and dummies. The untrimmed ramp is
+therefore 5.6% long at tt, and the span bench reads 100 kOhm 6.25% long over eight
+ramps (the analog window 6.27% long, the quantisation 0.02%) and 20 MOhm 5.5% long.
+The trim takes the gain. `make demo` reads 1 MOhm at tt as 1056 counts over two ramps,
+10.56 us. VREF carries 19.6 uA at tt (`convert.iref_ua`, 62.5 kOhm of ladder behind
+the bench's 1 kOhm source).
+`make halfswitch` moves the 1 MOhm ramp at tt by 0.01% with the reset switch at half
+width (design review R2 allows 0.1%; schematic). A shorted and then an open sensor at
+ss_cold and ff_hot (`make sensorfault`) ended with err_short and err_open and no wrong
+flag when last run, on the first whole circuit (schematic); it has not been rerun on
+the extracted core.
+
+What is not built yet stands in `signoff/pending`: the datasheet with its plots and
+noise estimate, and a circuit fault that the model's rows catch (the comparator pair
+at standard Vt was tried and moved `trimmed_error` at ss_cold only from 0.45% to
+0.46%).
+
+## Model, controller and flow
+
+`model/felt_model.sv` is a real-number model of the analog blocks: it places every
+comparator edge by calculation from the ladder's taps, Cint, the summing node's error
+(OTA offset, finite gain and the lag's time offset), the buffer's offset, leakage, the
+release taps, the reset settling, and the comparator's delays and trip points at each
+threshold, and it drives the unchanged `rtl/felt_ctrl.sv` on the 50 MHz clock in
+Icarus. The `model` bench (`scripts/model.tcl`) simulates those blocks at each
+corner's process, at 27 C and 1.8 V for the trim and at the four temperature and
+supply extremes for the held figures (Cint, the lag, the reset settling and the
+reference switch's delay on the extracted core), fits count = a R + b at 100 kOhm and 10 MOhm, and sweeps 1140 resistances from
+100 kOhm to 20 MOhm (0.1% steps up to 300 kOhm) at 32 ramps at each extreme.
+
+| corner | trimmed_error (worst, where) | model_agreement | 1 MOhm ramp, transistors |
+|---|---|---|---|
+| tt | 0.29% | 0.030% | 10.56 us |
+| ss_cold | 0.45% | 0.011% | 11.83 us |
+| ff_hot | 0.50% | 0.028% | 9.37 us |
+
+Held out (`make heldout`, resistances that neither the trim nor the agreement uses,
+bench-timed ramps on the extracted core against the model at the corner's own
+temperature and supply, run on this commit's circuits):
+
+| corner | 330 kOhm, transistors / model | 4.7 MOhm, transistors / model |
+|---|---|---|
+| ss_cold | 3.9107 / 3.9101 us (0.015%) | 55.553 / 55.546 us (0.013%) |
+| ff_hot | 3.0954 / 3.0934 us (0.064%) | 43.994 / 43.983 us (0.026%) |
+
+The `logic` bench (`benches/logic/`, `scripts/logic.tcl`) runs the controller around
+the model: eight resistances from 100 kOhm to 20 MOhm against counts expected from the
+model's own parameters, 1, 2, 32 and 64 ramps, the release edge and tap of every ramp,
+open and shorted sensors, start while busy, rst_n during a reading and the count's
+saturation, with no failed check out of 1276 (`logic.failures = 0`). Its reset test drives every input unknown and counts
+outputs still unknown after reset. The `flow` bench (`flow/`, `scripts/flow.tcl`)
+takes the controller through the stock OpenROAD flow for sky130hd at 50 MHz, with the
+slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, to
+detailed routing, with no DRC, antenna or routing violation, 2.63 ns of setup slack and 0.16 ns of hold slack.
+
+## The core's layout
+
+![felt_core layout](doc/plots/felt_core_layout.png)
+
+`make layout` runs `layout/felt_core.tcl` in Magic, which sources one file a block and
+places and wires them: 242 x 129 um, 31,262 um2. Cint's 16 units sit in a 6 x 6 array
+whose outer ring is dummies, SNS_IN on the top plates over met4 and OUT on the met3
+bottom plates; the OTA's pair (ABBA over BAAB) and mirror and the comparator's pair
+are common-centroid with dummies, each block in its own guard ring. SNS_IN crosses a
+14 um channel from Cint to the switch on met4 and meets no digital line; RST, DLY and
+SEL leave from the bottom edge. `signoff run signoff/felt_core.toml` holds the drawn
+core alone: zero DRC errors in KLayout and Magic, an LVS match, and its leakage into
+SNS_IN at 105 C, 2.6 pA at worst against 50 pA. The picture is made by `make layout-png`
+(`scripts/layout_png.py`, KLayout), from the layout of this commit.
+
+## Corners and crossings
+
+`make crossings` runs each block's shortest benches at the three corners and at the
+crossings of the specification's ranges (`corners/crossings.toml`, one corner a worker,
+on the schematics, each block biased by `felt_bias`), and then every device's model bin
+with ngspice's parameter check on (`scripts/modelcheck.tcl`, which fails on a Fatal
+line). `make opcheck` runs the saturation-margin benches and the model check alone.
+The crossings, all at 1.62 V: ff_hot_low (ff, 105 C, passives low), ss_hot (ss, 105 C,
+passives high), ss_lowrc_cold and ss_lowrc_hot (ss transistors, low passives, -40 and
+105 C), ff_highrc_cold and ff_highrc_hot (ff transistors, high passives, -40 and
+105 C). Last run on this commit's circuits; the model check passed at all nine.
+
+| block row (bench.figure) | limit | worst of nine, where | misses |
+|---|---|---|---|
+| block_bias_start (bias_start.start_ratio) | 0.95 to 1.05 | 0.9999, ff_hot | none |
+| block_ladder_ratio (ladder.ratio_err_ppm) | 100 ppm | under 0.001 ppm | none |
+| block_buffer_pm (buf_loop.pm_deg) | 55 deg min | 76.8 deg, ss_lowrc_cold | none |
+| block_buffer_saturation (buf_loop.sat_min_mv) | 0 mV min | 47.8 mV, ff_hot | none |
+| block_ota_gain (ota_ol.a0_db) | 80 dB min | 76.0 dB, ff_hot_low | ff_hot_low 76.0, ff_highrc_hot 77.5, ss_lowrc_hot 78.2, ss_hot 79.1 |
+| block_ota_pm (ota_loop.pm_deg) | 55 deg min | 67.0 deg, ff_hot | none |
+| block_ota_reset_pm (ota_loop.pm_reset_deg) | 45 deg min | 58.2 deg, ff_hot | none |
+| block_ota_saturation (ota_op.sat_min_mv) | 0 mV min | 36.0 mV (M6), ss_lowrc_hot | none |
+| block_switch_leakage (rst_leak.ileak_pa) | 50 pA | 7.95 pA, 105 C crossings | none |
+| block_switch_ron (rst_leak.ron_ohm) | 1 to 2 kOhm | 1051 to 1936 Ohm | none |
+| block_release_phase_gap (rst_delay.phase_gap_ns) | 4 ns | 3.71 ns, ss_lowrc_cold | none |
+| block_cint (cint.cint_pf) | 8.5 to 11.5 pF | 8.81 and 11.27 pF | none |
+| block_comparator_hysteresis_min (cmp_dc.hyst_min_mv) | 2 mV min | 2.28 mV, ss_cold | none |
+| block_comparator_hysteresis_max (cmp_dc.hyst_max_mv) | 5 mV | 5.51 mV, ff_hot | ff_hot 5.51, ff_hot_low 5.51, ff_highrc_hot 5.51 |
+| block_comparator_delay_match (cmp_delay.ddly_ns) | 2 ns | 0.77 ns, ff_hot | none |
+| block_comparator_recovery (cmp_delay.rec_ns) | 200 ns | 24.7 ns, ss_cold | none |
+| block_comparator_saturation (cmp_op.sat_min_mv) | 0 mV min | 61.3 mV, ff_highrc_hot | none |
+| block_refsel_settle (refsel.y_settle_rise_ns) | 100 ns | 7.6 ns, ss_hot | none |
+
+Two block rows miss, and both are listed rather than mended:
+
+- The OTA's open-loop gain falls to 76 dB at 105 C with the low supply, against the
+  80 dB of its plan. Over a ramp OUT moves 0.5 V, so the summing node moves by 0.5 V
+  over the gain, 80 uV at 76 dB: the sensor's 0.5 V changes by 0.016% across the ramp,
+  and most of that is a gain term that the trim takes. The budget books 0.10% for it.
+- The comparator's hysteresis reaches 5.5 mV at ff and 105 C against the plan's 2 to
+  5 mV. It spans 2.28 to 5.51 mV over the nine corners, 2.4 to 1, so a smaller
+  hysteresis current would only just fit both ends. Both counted crossings are rising
+  trips, so the hysteresis cancels in the window; the plan's upper bound was set for
+  the comparator's delay, which stays within 0.8 ns between its thresholds.
+
+The first run of the crossings found the reset switch's lvt pfet leaking 151 pA at
+ff_hot_low, an OTA loop bench that found a false operating point at ss_lowrc_cold, and
+a start-up device in a model bin with a negative Pclm; all three are mended
+(`doc/failures.md`). The OTA loop, gain and margin benches, which had run on an ideal
+1 uA bias, now run on `felt_bias`.
+
+### Release taps
+
+The eight release phases are the rising or falling clock edge, then 0 to 3 taps of
+`felt_rst`'s RC delay. Taps are sized for 2.5 ns at tt (`rst_delay` block bench, this
+commit's schematic):
+
+| corner | tap | widest phase gap |
+|---|---|---|
+| tt | 2.45 ns | 2.65 ns |
+| ss_cold | 2.50 ns | 2.58 ns |
+| ff_hot | 2.34 ns | 2.98 ns |
+| ff_hot_low | 2.29 ns | 3.12 ns |
+| ss_hot | 3.05 ns | 3.16 ns |
+| ss_lowrc_cold | 2.10 ns | 3.71 ns |
+| ss_lowrc_hot | 2.50 ns | 2.59 ns |
+| ff_highrc_cold | 2.27 ns | 3.20 ns |
+| ff_highrc_hot | 2.86 ns | 2.95 ns |
+
+Four taps span 8.4 to 12.2 ns rather than exactly half a clock period: the taps follow
+the poly resistor's and the inverters' spread. What the budget needs (design review R1)
+is the widest gap between neighbouring phases, at most 4 ns, and it stays at or under
+3.71 ns at every corner.
+
+### Integrator lag
+
+The OTA's finite bandwidth holds the summing node below VG during a ramp, which makes
+every ramp longer by a fixed time offset of about 1/(2 pi GBW). The trim removes it at
+27 C and 1.8 V; what stays is its drift within a process. `ota_ramp` block bench at
+100 kOhm (schematic, biased by `felt_bias`), in ns:
+
+| process | 27 C, 1.8 V | -40 C, 1.62 V | -40 C, 1.98 V | 105 C, 1.62 V | 105 C, 1.98 V | spread |
+|---|---|---|---|---|---|---|
+| tt | 7.62 | 8.25 | 7.54 | 7.72 | 7.41 | 0.84 |
+| ss (passives high) | 8.37 | 9.48 | 8.47 | 8.28 | 7.89 | 1.59 |
+| ff (passives low) | 6.89 | 7.16 | 6.65 | 7.27 | 7.05 | 0.62 |
+
+The largest spread, 1.6 ns, is under the 2 ns (0.2% of a 100 kOhm reading) that the
+budget allows, so the OTA is unchanged.
+
+## Mismatch
+
+`make mismatch` runs thirty fixed-seed mismatch samples at tt (signoff's seeds), on
+the extracted core, of the rows below, and of the block benches that give the input
+offsets the model takes.
+
+| row or figure | limit | worst sample | mean | sigma |
+|---|---|---|---|---|
+| ramp_untrimmed (convert.t_ramp_us) | 8 to 12 us | 10.48 and 10.68 us | 10.57 us | 0.044 us |
+| supply_shift | 0.5% | 0.0142% | | 0.0035% |
+| ripple_shift | 0.5% (stretch 0.1%) | 0.078% | | 0.014% |
+| ripple_detuned (own) | 0.5% (stretch 0.1%) | 0.058% | | 0.012% |
+| integrator_pm, 29 samples | 55 deg min | 61.4 deg | 66.0 deg | 2.1 deg |
+| integrator_reset_pm (own), 29 samples | 45 deg min | 59.5 deg | 60.3 deg | 0.27 deg |
+| OTA input offset (ota_op.vos_mv, schematic) | | -2.40 and +2.63 mV | | 1.32 mV |
+| buffer input offset (buf_loop.vos_mv, schematic, magnitude) | | 3.12 mV | | 0.83 mV |
+| comparator offset at 0.75 V (cmp_dc.offset_lo_mv, schematic) | | -5.6 and +9.2 mV | | 4.3 mV |
+| comparator offset at 1.25 V less that at 0.75 V (cmp_dc.doffset_mv) | | 10.4 mV | | 2.6 mV |
+
+Every sample meets its row, and all thirty ripple samples, 10 MHz and detuned, stay
+under the 0.1% stretch. One sample (sample 2) of the stability bench found no
+operating point: ngspice's gmin and source stepping both failed, with the four servo
+rigs' outputs left at 1.78 V and -0.47 V, and a nodeset of each output did not help.
+It is a listed miss; the phase margins above are of the other 29 samples. The
+comparator's offset difference between its two thresholds is a gain error of up to
+2% that the trim takes; its drift is in the model.
 
 ## Use
 
@@ -76,19 +271,30 @@ which `make test` prints through `signoff run`.
 controller co-simulated in Icarus through ngspice's d_cosim, and prints the count,
 the ramp time and the resistance that it reads.
 
-`make test` builds the netlists and the controller, runs the project's own tests and
-`signoff run` on each configuration in `signoff/`, and ends in a line
-`N passed, N failed`. On 8 cores it took about 5 minutes (303 s for the tests after
-the build) from a clean clone.
+`make test` builds the netlists, the controller and the core's layout, runs the
+project's own tests and `signoff run` on each configuration in `signoff/`
+(`felt.toml`, the whole design, and `felt_core.toml`, the drawn core alone), and ends
+in a line `N passed, N failed`. On a clean clone with an empty HOME, `.ci/run` took
+33 minutes on 8 cores (1979 s for the tests), more than the 20 to 30 minutes aimed at:
+the span bench's whole-circuit 300 us with the controller co-simulated at a 1 ns step
+takes 22 to 28 minutes a corner on the extracted core, and the three corners run side
+by side.
+
+Longer runs, outside CI, whose results are recorded above: `make crossings`,
+`make opcheck`, `make mismatch`, `make halfswitch` (the reset switch at half width,
+design review R2), `make sensorfault` (a shorted and an open sensor on the whole
+circuit, about 25 minutes a corner), `make layout-png` and `make plots` (the datasheet's
+curves, `doc/datasheet.md`).
 
 ## Tools
 
 The project needs, as installed on the chip machine: ngspice 45 (with d_cosim and
-Icarus's libvvp), xschem, Icarus Verilog, Verilator, Yosys with read_slang, Tcl 8.6
-(tcltest), the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off
-command. signoff judges every row at every corner; its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on
-the pending list.
+Icarus's libvvp), xschem, Magic, netgen, KLayout (with its Python module in
+`PYTHON_EXE` for the layout picture), Icarus Verilog, Verilator, Yosys with
+read_slang, Tcl 8.6 (tcltest), the sky130A kit under `PDK_ROOT`, and `signoff`, the
+project's sign-off command. signoff judges every row at every corner; its last line is
+the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
+failed is on the pending list, `signoff/pending`.
 
 ## Layout of the project
 
@@ -96,9 +302,11 @@ the pending list.
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
 | `spice/` | the levels above: `felt_core`, `felt` |
+| `layout/` | the core's Magic scripts: one a block, `felt_core.tcl` on top, `lib.tcl` shared |
 | `rtl/` | the controller |
 | `benches/` | plain ngspice decks named as the limits name them, block benches in `benches/blocks/`, the controller's d_cosim wrapper |
-| `scripts/` | the benches' measurements (Tcl) |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | tests of the measurements and the controller |
-| `doc/` | the design review, design failures |
+| `scripts/` | the benches' measurements and the model-bin check (Tcl), the layout picture (Python) |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `corners/` | the crossings' configuration, outside CI |
+| `tests/` | tests of the measurements and the controller, and the planted faults |
+| `doc/` | the datasheet, the design review, design failures, plots |

@@ -183,3 +183,10 @@ On the extracted core the integrator's worst phase margin at ff_hot is 61.4 degr
 against 69.7 on the schematic, and in reset 54.6 against 57.8. Both rows still hold.
 The wiring adds about 0.5 pF of OTA-internal capacitance (the Miller node's and the
 pair's tail well). No change was made.
+
+## Span bench too short for the extracted core
+The first CI run on the extracted core failed the span bench at every corner: the
+20 MOhm reading had not ended when the 255 us transient did. Cint is about 5.5% larger
+on the extracted core, and 12% more at ss_cold's high capacitor corner, so the 20 MOhm
+window and its approach from VG to VSTART take up to 260 us after the second start at
+22 us. The transient now runs 300 us.

@@ -1,0 +1,114 @@
+# felt: resistance-to-time converter for metal-oxide gas sensors
+
+felt holds 0.5 V across a resistive sensor, integrates the sensor's current on a
+10 pF MIM capacitor, and times the integrator's output between two taps of one
+resistor ladder, 0.5 V apart. The ramp time is ideally R times 10 pF, 10 us at
+1 MOhm, and a synchronous controller counts it in 50 MHz clocks, summed over 1 to 64
+ramps. The sensor's bias and both thresholds come from the same reference, so the
+reading does not follow the analog supply. It reads 100 kOhm to 20 MOhm, and after a
+two-point trim at 27 C and 1.8 V it stays within 0.5% of reading from -40 to 105 C
+and 1.62 to 1.98 V at every process corner (model).
+
+```
+ VREF --[felt_ladder]--VSTOP, VSTART, VG, VSR
+ VSR --[felt_buf]--SNS_DRV--(sensor)--SNS_IN--[felt_ota + felt_cint + felt_rst]--OUT
+ OUT, REF = VSTART or VSTOP [felt_refsel] --[felt_cmp]--CMP--> felt_ctrl --> count
+ felt_bias --> PB, NB
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA | supply | 1.62 to 1.98 V | analog supply |
+| VSS | supply | 0 V | ground |
+| VREF | input | 1.25 V | reference; loads it with 62.5 kOhm (19.6 uA at tt) |
+| SNS_DRV | output | 0.20 V | sensor drive, held at VSR by the buffer |
+| SNS_IN | input | 0.70 V | summing node; the sensor's other pin |
+| RST | input | VDDA logic | integrator reset switch closed while high |
+| DLY1, DLY0 | input | VDDA logic | release delay, 0 to 3 taps of about 2.5 ns |
+| SEL | input | VDDA logic | comparator reference: VSTART while low, VSTOP while high |
+| CMP | output | VDDA logic | comparator output |
+
+The controller `felt_ctrl` has `clk`, `rst_n`, `start`, `nramp[5:0]` (ramps less one)
+and `cmp` as inputs and `rst`, `sel`, `dly[1:0]`, `count[23:0]`, `done`, `busy`,
+`err_open` and `err_short` as outputs. `start` is ignored while busy. `err_open` ends a
+reading with no crossing or a window over 2^16 clocks; `err_short` one whose window is
+under 32 clocks, whose comparator stays high, or whose integrator cannot be reset.
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| VDDA | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -40 C | 27 C | 105 C |
+| VREF | | 1.25 V | |
+| clock | | 50 MHz | |
+| sensor | 100 kOhm | | 20 MOhm |
+| sensor pin capacitance, each pin | | 10 pF | |
+| ramps a reading | 1 | | 64 |
+
+## Performance
+
+Worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
+(ff, 1.98 V, 105 C, passives low), from the last `signoff run signoff/felt.toml`
+(clean clone, verdict `SIGNOFF PASS`).
+
+| row | limit | worst | where | margin | source |
+|---|---|---|---|---|---|
+| untrimmed 1 MOhm ramp | 8 to 12 us | 11.82 us | ss_cold | 0.18 us | extracted core |
+| ripple shift, 50 mV at 10 MHz | 0.5% | 0.046% | ss_cold | 0.454% | extracted core |
+| ripple shift, 9.95 and 10.05 MHz | 0.5% | 0.060% | ff_hot | 0.440% | extracted core |
+| supply shift, 1.62 to 1.98 V | 0.5% | 0.012% | tt | 0.488% | extracted core |
+| integrator phase margin | 55 deg | 61.4 deg | ff_hot | 6.4 deg | extracted core |
+| integrator phase margin in reset | 45 deg | 54.6 deg | ff_hot | 9.6 deg | extracted core |
+| buffer phase margin | 55 deg | 78.3 deg | ff_hot | 23.3 deg | extracted core |
+| bias start-up, current ratio | 0.95 to 1.05 | 0.99995 | ss_cold | 0.05 | extracted core |
+| summing-node leakage, 105 C | 200 pA | 2.6 pA | ss_cold | 197 pA | extracted core |
+| trimmed error, 32 ramps | 1.5% | 0.50% | ff_hot | 1.0% | model |
+| model against transistors, 1 MOhm | 1% | 0.030% | tt | 0.97% | model, extracted core |
+| supply current, 100 kOhm sensor | 150 uA | 89.9 uA | tt | 60 uA | extracted core |
+| untrimmed count error, 100 kOhm and 20 MOhm | 10% | 6.25% | tt | 3.75% | extracted core |
+| count against analog windows | 0.4% | 0.19% | ss_cold | 0.21% | extracted core |
+| controller, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.63 ns, 0.16 ns | slow and fast | | routed controller |
+
+## Curves
+
+All curves are from the run above (`make plots`, `scripts/plots.tcl`, gnuplot).
+
+![trimmed error](plots/trimmed_error.png)
+
+Trimmed error of reading against R at each corner's four temperature and supply
+extremes (model). Below 300 kOhm the reading moves in steps of 1/8 clock a ramp.
+
+![count](plots/count.png)
+
+Count of 32 ramps against R at tt (model).
+
+![ripple](plots/ripple_phase.png)
+
+1 MOhm ramp shift against the phase of a 50 mV, 10 MHz square ripple on VDDA
+(extracted core).
+
+![loop gain](plots/loop_gain.png)
+
+Loop gains at tt by Tian's probe at the INN joints: the integrator at 100 kOhm with
+OUT at 0.75 V, and the buffer at 100 kOhm (extracted core).
+
+![start-up](plots/startup.png)
+
+Bias unit current while VDDA rises from 0 V in 1 us (the bias is a schematic).
+
+![leakage](plots/leakage.png)
+
+Summing-node leakage with the switch open against temperature at tt (extracted core,
+`make plots` sweep).
+
+![layout](plots/felt_core_layout.png)
+
+The core, 242 x 129 um (`make layout-png`).
+
+## Noise
+
+Not estimated yet: the noise of the sensor, the OTA and the comparator referred to the
+crossings as time jitter is to come from `.noise`.
