@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
 RESULTS  := build/test/results
 
-.PHONY: all netlist rtl layout layout-png plots demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
+.PHONY: all netlist rtl layout layout-png plots noise demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
 
 all: netlist rtl layout
 
@@ -42,6 +42,10 @@ plots:
 	test -f build/signoff/felt/report.json || { echo "plots: run signoff run signoff/felt.toml first"; exit 1; }
 	signoff sim signoff/felt.toml leakage --corner tt --at temp=-40,-10,27,65,105 --out build/plots/leakage_tt
 	tclsh scripts/plots.tcl build/signoff/felt build/plots/leakage_tt doc/plots
+
+# The datasheet's noise estimate from .noise, outside CI
+noise:
+	signoff sim corners/datasheet.toml noise --corner tt --out build/noise
 
 # The core's schematic with its leaves, for its own configuration
 build/netlist/felt_core.spice: spice/felt_core.spice $(NETLISTS)

@@ -90,8 +90,9 @@ ss_cold and ff_hot (`make sensorfault`) ended with err_short and err_open and no
 flag when last run, on the first whole circuit (schematic); it has not been rerun on
 the extracted core.
 
-What is not built yet stands in `signoff/pending`: the datasheet with its plots and
-noise estimate, and a circuit fault that the model's rows catch (the comparator pair
+`doc/datasheet.md` holds the pins, operating conditions, every row's worst figure and
+margin, the curves and a noise estimate from `.noise` (`make noise`). What is not
+built yet stands in `signoff/pending`: a circuit fault that the model's rows catch (the comparator pair
 at standard Vt was tried and moved `trimmed_error` at ss_cold only from 0.45% to
 0.46%).
 
@@ -283,8 +284,8 @@ by side.
 Longer runs, outside CI, whose results are recorded above: `make crossings`,
 `make opcheck`, `make mismatch`, `make halfswitch` (the reset switch at half width,
 design review R2), `make sensorfault` (a shorted and an open sensor on the whole
-circuit, about 25 minutes a corner), `make layout-png` and `make plots` (the datasheet's
-curves, `doc/datasheet.md`).
+circuit, about 25 minutes a corner), `make layout-png`, `make plots` (the datasheet's
+curves) and `make noise`.
 
 ## Tools
 

@@ -58,19 +58,28 @@ Worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
 |---|---|---|---|---|---|
 | untrimmed 1 MOhm ramp | 8 to 12 us | 11.82 us | ss_cold | 0.18 us | extracted core |
 | ripple shift, 50 mV at 10 MHz | 0.5% | 0.046% | ss_cold | 0.454% | extracted core |
+| ripple shift, stretch | 0.1% | 0.046% | ss_cold | 0.054% | extracted core |
+| ripple shift, 6 mismatch samples | 0.5% | 0.078% | tt | 0.422% | extracted core |
 | ripple shift, 9.95 and 10.05 MHz | 0.5% | 0.060% | ff_hot | 0.440% | extracted core |
+| the same, stretch | 0.1% | 0.060% | ff_hot | 0.040% | extracted core |
 | supply shift, 1.62 to 1.98 V | 0.5% | 0.012% | tt | 0.488% | extracted core |
+| supply shift, 6 mismatch samples | 0.5% | 0.014% | tt | 0.486% | extracted core |
 | integrator phase margin | 55 deg | 61.4 deg | ff_hot | 6.4 deg | extracted core |
 | integrator phase margin in reset | 45 deg | 54.6 deg | ff_hot | 9.6 deg | extracted core |
 | buffer phase margin | 55 deg | 78.3 deg | ff_hot | 23.3 deg | extracted core |
 | bias start-up, current ratio | 0.95 to 1.05 | 0.99995 | ss_cold | 0.05 | extracted core |
+| VDDA held at 0 V under a live reference | 0.1 V | 0.0 V | every corner | 0.1 V | extracted core |
 | summing-node leakage, 105 C | 200 pA | 2.6 pA | ss_cold | 197 pA | extracted core |
+| the same, the core alone (`felt_core.toml`) | 50 pA | 2.6 pA | ss_cold | 47 pA | extracted core |
 | trimmed error, 32 ramps | 1.5% | 0.50% | ff_hot | 1.0% | model |
 | model against transistors, 1 MOhm | 1% | 0.030% | tt | 0.97% | model, extracted core |
 | supply current, 100 kOhm sensor | 150 uA | 89.9 uA | tt | 60 uA | extracted core |
 | untrimmed count error, 100 kOhm and 20 MOhm | 10% | 6.25% | tt | 3.75% | extracted core |
 | count against analog windows | 0.4% | 0.19% | ss_cold | 0.21% | extracted core |
-| controller, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.63 ns, 0.16 ns | slow and fast | | routed controller |
+| releases while the comparator is still high | 0 | 0 | every corner | | extracted core |
+| controller bench, failed checks | 0 | 0 of 1276 | | | RTL and model |
+| controller outputs unknown after reset | 0 | 0 | | | RTL |
+| controller, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.63 ns, 0.16 ns | slow and fast | 2.63 ns, 0.16 ns | routed controller |
 
 ## Curves
 
@@ -110,5 +119,22 @@ The core, 242 x 129 um (`make layout-png`).
 
 ## Noise
 
-Not estimated yet: the noise of the sensor, the OTA and the comparator referred to the
-crossings as time jitter is to come from `.noise`.
+This is an estimate from `.noise` at tt (`make noise`, `benches/noise.sp`, on the
+schematics of `felt_bias`, `felt_ota`, `felt_cint`, `felt_rst` and `felt_cmp`).
+ngspice has no periodic noise analysis, so each block is taken at one operating point:
+the integrator with OUT held at 1.0 V between the thresholds and the switch open, and
+the comparator just below its trip at VSTART. OUT's noise is integrated from half a
+window's inverse (slower noise moves a whole reading, as a drift) to 20 MHz, and each
+figure is referred to a crossing by the ramp's slope.
+
+| sensor | OUT noise, rms | jitter of one crossing | of the window |
+|---|---|---|---|
+| 100 kOhm | 230 uV | 0.46 ns | 0.046% |
+| 1 MOhm | 236 uV | 4.7 ns | 0.047% |
+| 20 MOhm | 238 uV | 95 ns | 0.048% |
+
+OUT's noise hardly changes with the sensor (230 to 238 uV), so the sensor's own noise
+adds little above half a window's inverse and the rest comes from the integrator's
+devices; no breakdown by device was run. The comparator's input noise is 123 uV rms from 50 kHz to 20 MHz, 2.5 ns a
+crossing at 1 MOhm. With the two crossings of a window uncorrelated, one 1 MOhm ramp
+carries about 7.5 ns (0.075%) rms, and a 32-ramp reading about 0.013%.
