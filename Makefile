@@ -111,10 +111,16 @@ heldout: all
 	signoff sim signoff/felt.toml model_heldout --corner ff_hot --out build/heldout/ff_hot
 
 # SENSOR FAULTS
-# A shorted and then an open sensor on the whole circuit: about 25 minutes a corner.
+# A shorted and then an open sensor on the whole circuit: about 25 minutes a corner,
+# the two corners side by side.
 sensorfault: all
-	signoff sim signoff/felt.toml sensorfault --corner ss_cold
-	signoff sim signoff/felt.toml sensorfault --corner ff_hot
+	rm -rf build/sensorfault
+	$(MAKE) --no-print-directory -k -j2 build/sensorfault/ss_cold.log build/sensorfault/ff_hot.log
+
+build/sensorfault/%.log:
+	@mkdir -p build/sensorfault
+	signoff sim signoff/felt.toml sensorfault --corner $* --out build/sensorfault/$* >$@ 2>&1; \
+	  code=$$?; cat $@; exit $$code
 
 # RESET SWITCH AT HALF WIDTH
 # The 1 MOhm ramp of the supply bench with the switch's two devices at half their
@@ -122,8 +128,9 @@ sensorfault: all
 halfswitch: all
 	rm -rf build/halfswitch && mkdir -p build/halfswitch/netlist
 	cp build/netlist/*.spice build/halfswitch/netlist/
-	sed -i -e '/^XMSN /s/W=4.5 /W=2.25 /' -e '/^XMSP /s/W=2 /W=1 /' build/halfswitch/netlist/felt_rst.spice
-	grep -q "W=2.25" build/halfswitch/netlist/felt_rst.spice
+	sed -i -e '/^XMSN /s/W=5 /W=2.5 /' -e '/^XMSP /s/W=2 /W=1 /' build/halfswitch/netlist/felt_rst.spice
+	grep -q "^XMSN .* W=2.5 " build/halfswitch/netlist/felt_rst.spice
+	grep -q "^XMSP .* W=1 " build/halfswitch/netlist/felt_rst.spice
 	signoff sim signoff/felt.toml supply --corner tt --schematic --out build/halfswitch/full | tee build/halfswitch/full.log
 	signoff sim signoff/felt.toml supply --corner tt --schematic -D netlist=build/halfswitch/netlist --out build/halfswitch/half | tee build/halfswitch/half.log
 
@@ -135,20 +142,17 @@ test: all
 	@echo "tests took $$(( $$(date +%s) - $$(cat build/test/start) )) s"
 	@tclsh scripts/summary.tcl $(RESULTS)
 
+# Own tests of the measurements: tcltest file and its result's name
+OWN_TESTS := measure:measure flow:flow-reports model:model-measure logic:logic-measure
+
 own-tests:
 	@mkdir -p build/test
-	@if tclsh tests/measure.test >build/test/measure.log 2>&1 && grep -q "Failed	0" build/test/measure.log; \
-	  then echo "measure PASS" >>$(RESULTS); else echo "measure FAIL" >>$(RESULTS); fi
-	@tail -1 build/test/measure.log
-	@if tclsh tests/flow.test >build/test/flow.log 2>&1 && grep -q "Failed	0" build/test/flow.log; \
-	  then echo "flow-reports PASS" >>$(RESULTS); else echo "flow-reports FAIL" >>$(RESULTS); fi
-	@tail -1 build/test/flow.log
-	@if tclsh tests/model.test >build/test/model.log 2>&1 && grep -q "Failed	0" build/test/model.log; \
-	  then echo "model-measure PASS" >>$(RESULTS); else echo "model-measure FAIL" >>$(RESULTS); fi
-	@tail -1 build/test/model.log
-	@if tclsh tests/logic.test >build/test/logic.log 2>&1 && grep -q "Failed	0" build/test/logic.log; \
-	  then echo "logic-measure PASS" >>$(RESULTS); else echo "logic-measure FAIL" >>$(RESULTS); fi
-	@tail -1 build/test/logic.log
+	@for pair in $(OWN_TESTS); do \
+	  file=$${pair%%:*}; name=$${pair#*:}; \
+	  if tclsh tests/$$file.test >build/test/$$file.log 2>&1 && grep -q "Failed	0" build/test/$$file.log; \
+	  then echo "$$name PASS" >>$(RESULTS); else echo "$$name FAIL" >>$(RESULTS); fi; \
+	  tail -1 build/test/$$file.log; \
+	done
 	@iverilog -g2012 -o build/test/ctrl_tb.vvp tests/ctrl/felt_ctrl_tb.sv $(RTL) && vvp -n build/test/ctrl_tb.vvp >build/test/ctrl.log 2>&1; \
 	  if grep -q "^[0-9]* passed, 0 failed" build/test/ctrl.log; \
 	  then echo "controller PASS" >>$(RESULTS); else echo "controller FAIL" >>$(RESULTS); fi

@@ -6,6 +6,9 @@ felt stability: integrator and buffer loop gains by Tian's probe at the INN join
 * RIG
 * One whole circuit, its two INN joints probed. The integrator's output is set by a DC
 * servo current into SNS_IN, across 1 GOhm over Cint; the servo's low-pass is open at AC.
+* The servo's current is limited to 20 uA, four times the 100 kOhm sensor's 5 uA:
+* unlimited, it drove one mismatch sample at tt into a false operating point with OUT
+* below ground when gmin stepping failed.
 .subckt stab_rig VDDA VSS VREF rsens=1meg vout=1.0 servo=1 rdc=1g rst=0 ai=0 ab=0
 xbias VDDA VSS PB NB felt_bias
 xlad  VREF VSS VSTOP VSTART VG VSR felt_ladder
@@ -27,7 +30,7 @@ rdc  OUT SNS_IN {rdc}
 bsv  err VSS v = {servo}*(v(OUT) - {vout})
 rlp  err lp 1g
 clp  lp VSS 1
-gsv  VSS SNS_IN lp VSS 10m
+bsvi VSS SNS_IN i = 20u*tanh(v(lp)*10m/20u)
 .ends stab_rig
 
 .include felt_io.spice

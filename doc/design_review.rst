@@ -91,7 +91,7 @@ that covers it. Where that test is not built yet, the case stands in
        synchronised comparator reads low; a reset that never sees it low ends the
        reading with ``err_short`` after 256 clocks.
      - ``tests/ctrl`` (slow comparator recovery, comparator stuck high);
-       ``release_after_recovery`` row (``span``, 100 kOhm over eight ramps, at every corner).
+       ``release_after_recovery`` row (``release`` bench, 100 kOhm over eight ramps, at every corner).
    * - S2
      - Found in simulation, not by the review: the comparator's input capacitance
        couples OUT through REF, ``felt_refsel`` and the VSTART tap along the ladder
@@ -123,11 +123,12 @@ that covers it. Where that test is not built yet, the case stands in
      - The 100 kOhm reading used four ramps, so four of the eight release phases,
        and its count of exactly 200 hid an analog window 1.0% long.
      - Wrong evidence
-     - ``span`` reads 100 kOhm over eight ramps and prints the analog windows from the
-       comparator's edges beside the count. The release taps are 2.3 to 3.3 ns over
+     - ``span`` and ``release`` read 100 kOhm over eight ramps and print the analog
+       windows from the comparator's edges beside the count. The release taps are 2.3 to 3.3 ns over
        nine corners, and the widest phase gap stays at or under 3.7 ns against R1's
        4 ns.
-     - ``release_phases`` row (count against the analog windows, 0.4%, every corner);
+     - ``release_phases`` row (``release`` bench, count against the analog windows, 0.4%,
+       every corner);
        ``block_release_phase_gap`` in ``make crossings``.
    * - V4
      - Moving the ripple's phase moves both crossings together, so their errors

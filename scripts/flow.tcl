@@ -1,15 +1,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build flow]
+source [file join $root scripts measure.tcl]
 
 # REPORT READING
-proc slurp {path} {
-    if {![file isfile $path]} { error "missing report $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # The number in the last line that matches marker; every such line must match pattern.
 proc last_number {text marker pattern what} {
     set value {}
@@ -23,11 +16,11 @@ proc last_number {text marker pattern what} {
 
 # DRC after detailed route, antenna nets and global route overflow, summed.
 proc violations {route_log drc_report grt_log} {
-    set log [slurp $route_log]
+    set log [measure::slurp $route_log report]
     set drc [last_number $log *DRT-0199* {\]\s+Number of violations = (\d+)\.$} "detailed route violation"]
-    set listed [regexp -all -line {^violation type:} [slurp $drc_report]]
+    set listed [regexp -all -line {^violation type:} [measure::slurp $drc_report report]]
     set antenna [last_number $log *ANT-0002* {\] Found (\d+) net violations\.$} "antenna check"]
-    set overflow [last_number [slurp $grt_log] {Total *%*} \
+    set overflow [last_number [measure::slurp $grt_log report] {Total *%*} \
         {^Total\s+\d+\s+\d+\s+[\d.]+%\s+\d+\s*/\s*\d+\s*/\s*(\d+)\s*$} "global route overflow"]
     return [expr {max($drc, $listed) + $antenna + $overflow}]
 }
@@ -63,7 +56,7 @@ proc worst_slack {text title} {
 }
 
 proc figures {reports logs} {
-    set final [slurp [file join $reports 6_finish.rpt]]
+    set final [measure::slurp [file join $reports 6_finish.rpt] report]
     dict create \
         violations [violations [file join $logs 5_2_route.log] [file join $reports 5_route_drc.rpt] \
             [file join $logs 5_1_grt.log]] \

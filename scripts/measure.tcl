@@ -3,6 +3,18 @@ namespace eval measure {
     variable after_done_s 30e-9
 }
 
+# FILE
+# A whole text file, for reports and logs; a missing one is an error naming what it is.
+proc measure::slurp {path {what "file"}} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "missing $what $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # TABLE
 # wrdata with wr_singlescale and wr_vecnames: a header of names, then one row a point.
 proc measure::read_table {path} {

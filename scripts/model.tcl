@@ -139,50 +139,48 @@ proc model::parameter_macro {values} {
 # The model bench prints "reading OHMS COUNT ERR_OPEN ERR_SHORT" or "ramp OHMS SECONDS",
 # one line for each resistance that it was given.
 proc model::read_readings {text expected} {
-    set readings {}
-    set ended 0
-    foreach line [split $text "\n"] {
-        if {$line eq "end"} {
-            set ended 1
-        } elseif {[regexp {^reading } $line]} {
-            if {![regexp {^reading (\S+) (\d+) ([01]) ([01])$} $line -> ohms count open short] || ![finite $ohms]} {
-                error "model: garbled reading '$line'"
-            }
-            if {$open || $short} {
-                error "model: the reading of [format %.6g $ohms] Ohm ended with err_open $open, err_short $short"
-            }
-            lappend readings $ohms $count
-        }
-    }
-    if {!$ended} {
-        error "model: the model bench stopped before its end"
-    }
-    if {[llength $readings] != 2 * $expected} {
-        error "model: [expr {[llength $readings] / 2}] readings, not $expected"
-    }
-    return $readings
+    return [read_lines $text reading $expected model::parse_reading]
 }
 
 proc model::read_ramps {text expected} {
-    set ramps {}
+    return [read_lines $text ramp $expected model::parse_ramp]
+}
+
+# OHMS VALUE pairs from every line that starts with kind; the bench must reach its "end".
+proc model::read_lines {text kind expected parser} {
+    set pairs {}
     set ended 0
     foreach line [split $text "\n"] {
         if {$line eq "end"} {
             set ended 1
-        } elseif {[regexp {^ramp } $line]} {
-            if {![regexp {^ramp (\S+) (\S+)$} $line -> ohms seconds] || ![finite $ohms] || ![finite $seconds] || $seconds <= 0} {
-                error "model: no ramp time in '$line'"
-            }
-            lappend ramps $ohms $seconds
+        } elseif {[string match "$kind *" $line]} {
+            lappend pairs {*}[$parser $line]
         }
     }
     if {!$ended} {
         error "model: the model bench stopped before its end"
     }
-    if {[llength $ramps] != 2 * $expected} {
-        error "model: [expr {[llength $ramps] / 2}] ramps, not $expected"
+    if {[llength $pairs] != 2 * $expected} {
+        error "model: [expr {[llength $pairs] / 2}] ${kind}s, not $expected"
     }
-    return $ramps
+    return $pairs
+}
+
+proc model::parse_reading {line} {
+    if {![regexp {^reading (\S+) (\d+) ([01]) ([01])$} $line -> ohms count open short] || ![finite $ohms]} {
+        error "model: garbled reading '$line'"
+    }
+    if {$open || $short} {
+        error "model: the reading of [format %.6g $ohms] Ohm ended with err_open $open, err_short $short"
+    }
+    return [list $ohms $count]
+}
+
+proc model::parse_ramp {line} {
+    if {![regexp {^ramp (\S+) (\S+)$} $line -> ohms seconds] || ![finite $ohms] || ![finite $seconds] || $seconds <= 0} {
+        error "model: no ramp time in '$line'"
+    }
+    return [list $ohms $seconds]
 }
 
 proc model::count_at {readings ohms} {

@@ -13,17 +13,9 @@ set extremes {cold_low cold_high hot_low hot_high}
 set data [file join $out data]
 file mkdir $data
 
-proc slurp {path} {
-    if {![file readable $path]} { error "plots: no $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A printed figure, name = number, from a log
 proc figure {path name} {
-    if {![regexp -line "^$name = (\[-0-9.eE+]+)\$" [slurp $path] -> value]} {
+    if {![regexp -line "^$name = (\[-0-9.eE+]+)\$" [measure::slurp $path "plot input"] -> value]} {
         error "plots: no $name in $path"
     }
     return $value
@@ -57,7 +49,7 @@ foreach corner $corners {
         set rows {}
         set count_rows {}
         foreach {- ohms count - -} [regexp -all -inline -line {^reading (\S+) (\S+) (\S+) (\S+)$} \
-                [slurp [file join $folder sweep_$extreme run.log]]] {
+                [measure::slurp [file join $folder sweep_$extreme run.log] "plot input"]] {
             set mohm [expr {$ohms / 1e6}]
             lappend rows "$ohms [expr {(($count - $b) / $a - $mohm) / $mohm * 100.0}]"
             lappend count_rows "$ohms $count"

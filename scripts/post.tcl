@@ -44,14 +44,14 @@ proc convert {ramps} {
     say iref_ua [expr {abs([measure::average $times [measure::column $data i(vref)] [lindex $times 0] [lindex $times end]]) * 1e6}]
 }
 
-# SPAN
-# Readings in order, each given as OHMS:RAMPS; the first one's VDDA current too.
-proc span {args} {
+# SPAN, RELEASE
+# Readings in order from TABLE, each given as OHMS:RAMPS; the first one's VDDA current too.
+proc span {name args} {
     set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
-    set data [table span.dat]
+    set data [table $name]
     set counts [measure::readings $data $level]
     if {[llength $counts] != [llength $args]} {
-        error "post: span ended [llength $counts] readings, not [llength $args]"
+        error "post: $name ended [llength $counts] readings, not [llength $args]"
     }
     set times [measure::column $data time]
     set starts [measure::crossings $times [measure::column $data v(start)] $level rise]
@@ -209,7 +209,7 @@ proc flags {args} {
 
 set command [lindex $argv 0]
 if {$command ni {convert span shift stability startup leakage flags}} {
-    puts stderr "usage: post.tcl convert RAMPS | span OHMS:RAMPS ... | shift TABLE ... | stability PROBE:NAME:FIGURE ...\
+    puts stderr "usage: post.tcl convert RAMPS | span TABLE OHMS:RAMPS ... | shift TABLE ... | stability PROBE:NAME:FIGURE ...\
         | startup TABLE:RAMP_END:SETTLE ... | leakage TABLE COLUMN ...\
         | flags NAME:OPEN:SHORT ..."
     exit 2

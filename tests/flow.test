@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] .. scripts flow.tcl]
 set cases [file join [file dirname [file normalize [info script]]] cases flow]
 
 proc case {name} { file join $::cases $name }
-proc final {name title} { worst_slack [slurp [case $name]] "report_checks -path_delay $title" }
+proc final {name title} { worst_slack [measure::slurp [case $name] report] "report_checks -path_delay $title" }
 
 # A folder laid out as the flow's reports and logs, from the named cases.
 proc flow_dir {finish route drc grt} {
@@ -106,7 +106,7 @@ test no-overflow {no congestion table} -body {
 test garbled-overflow {an unparsed congestion total} -body {
     set dir [makeDirectory grt_garbled]
     set handle [open [file join $dir grt.log] w]
-    puts $handle [string map {"14.24%             0 /  0 /  0" "14.24%             0 /  0 /  x"} [slurp [case grt_clean.log]]]
+    puts $handle [string map {"14.24%             0 /  0 /  0" "14.24%             0 /  0 /  x"} [measure::slurp [case grt_clean.log]]]
     close $handle
     violations [case route_clean.log] [case drc_clean.rpt] [file join $dir grt.log]
 } -returnCodes error -match glob -result {unparsed global route overflow line: *}

@@ -42,6 +42,16 @@ proc run_post {folder args} {
     return [list $code $output]
 }
 
+# FILE
+test slurp-known "a file's whole text" -body {
+    set path [makeFile "first\nsecond" slurp.txt]
+    measure::slurp $path report
+} -result "first\nsecond\n"
+
+test slurp-missing "a missing file fails, naming what it is" -body {
+    measure::slurp [file join [temporaryDirectory] none.rpt] report
+} -returnCodes error -match glob -result {missing report *none.rpt}
+
 # CROSSINGS
 test crossing-rise "interpolated rising crossing" -body {
     measure::crossings {0 1 2 3} {0 1 2 3} 1.5 rise
@@ -192,13 +202,19 @@ proc span_rows {} {
 test post-span "count error, analog window and quantisation of both readings" -body {
     set folder [makeDirectory span]
     write_table [file join $folder span.dat] " time v(done) v(count) v(start) v(rst) v(sel) v(cmp) i(vdda)" [span_rows]
-    lindex [run_post $folder span 100e3:2 20e6:1] 1
+    lindex [run_post $folder span span.dat 100e3:2 20e6:1] 1
 } -result "count_100k = 100\nerr_100k_pct = 0\nwindow_100k_ns = 1010\nanalog_100k_pct = 1\nquant_100k_pct = 0.990099\ncount_20meg = 10020\nerr_20meg_pct = 0.2\nwindow_20meg_ns = 200500\nanalog_20meg_pct = 0.25\nquant_20meg_pct = 0.0498753\nerr_pct = 0.2\nquant_pct = 0.990099\nidd_ua = 100\nreleases = 3\nearly_releases = 1"
 
 test post-span-ramps "a reading with fewer ramps than asked fails" -body {
     set folder [makeDirectory span2]
     write_table [file join $folder span.dat] " time v(done) v(count) v(start) v(rst) v(sel) v(cmp) i(vdda)" [span_rows]
-    lindex [run_post $folder span 100e3:4 20e6:1] 0
+    lindex [run_post $folder span span.dat 100e3:4 20e6:1] 0
+} -result 1
+
+test post-span-table "the table named, not another bench's" -body {
+    set folder [makeDirectory span3]
+    write_table [file join $folder span.dat] " time v(done) v(count) v(start) v(rst) v(sel) v(cmp) i(vdda)" [span_rows]
+    lindex [run_post $folder span release.dat 100e3:2 20e6:1] 0
 } -result 1
 
 test windows-known "every ramp of a reading, and none outside it" -body {

@@ -64,17 +64,20 @@ bias, ladder and buffer as schematics; signoff's own table labels such a mixed n
 | flow_setup_slack (slow and fast) | 0 ns min | 2.63 ns | | | met | flow |
 | flow_hold_slack (slow and fast) | 0 ns min | 0.16 ns | | | met | flow |
 | integrator_reset_pm (own) | 45 deg min | 60.6 deg | 63.8 deg | 54.6 deg | met | stability, extracted core |
-| release_after_recovery (own) | 0 | 0 of 9 releases | 0 | 0 | met | span, extracted core |
-| release_phases (own): count against analog windows | 0.4% | 0.020% | 0.19% | 0.11% | met | span, extracted core |
+| release_after_recovery (own) | 0 | 0 of 8 releases | 0 | 0 | met | release, extracted core |
+| release_phases (own): count against analog windows | 0.4% | 0.020% | 0.19% | 0.11% | met | release, extracted core |
 | reference_first (own): VDDA held at 0 V | 0.1 V | 0.0 V | 0.0 V | 0.0 V | met | startup, extracted core |
 | ripple_detuned (own): 9.95 and 10.05 MHz | 0.5% | 0.026% | 0.023% | 0.060% | met | detuned, extracted core |
 | ripple_detuned_stretch (own) | 0.1% (stretch) | 0.026% | 0.023% | 0.060% | met | detuned, extracted core |
 | core_leakage (felt_core.toml, own) | 50 pA | 2.26 pA at 105 C | 2.62 pA | 1.90 pA | met | core_leakage, extracted core alone |
 
-The planted faults are caught: the OTA's Miller capacitor at a quarter of its area
-(schematic and layout) takes `integrator_pm` to 18 degrees, the release phase that
-loses its carry into the edge bit fails `logic_bench`, and the OTA's output vias left
-out fail LVS in `felt_core.toml`.
+The planted faults are caught. The OTA's Miller capacitor at a quarter of its area
+(schematic and layout) takes `integrator_pm` to 13 to 23 degrees. Segment B of the
+ladder (VSTART to VSTOP) drawn in res_xhigh_po, sized for the same 2.5 kOhm a unit at
+27 C, leaves the 27 C trim untouched, but the two resistor types' temperature
+coefficients move the ladder ratio at the extremes, and `trimmed_error` reads 5.0 to
+5.2% on the model. The release phase that loses its carry into the edge bit fails
+`logic_bench`, and the OTA's output vias left out fail LVS in `felt_core.toml`.
 
 Cint on the extracted core is about 10.55 pF at tt, not 10.00 pF: Magic extracts
 538 fF between the array's plates beside its 16 units, 444 fF of which it also finds
@@ -91,10 +94,8 @@ flag when last run, on the first whole circuit (schematic); it has not been reru
 the extracted core.
 
 `doc/datasheet.md` holds the pins, operating conditions, every row's worst figure and
-margin, the curves and a noise estimate from `.noise` (`make noise`). What is not
-built yet stands in `signoff/pending`: a circuit fault that the model's rows catch (the comparator pair
-at standard Vt was tried and moved `trimmed_error` at ss_cold only from 0.45% to
-0.46%).
+margin, the curves and a noise estimate from `.noise` (`make noise`). Every row and
+fault of the specification is built, so `signoff/pending` holds no row.
 
 ## Model, controller and flow
 
@@ -251,18 +252,20 @@ offsets the model takes.
 | supply_shift | 0.5% | 0.0142% | | 0.0035% |
 | ripple_shift | 0.5% (stretch 0.1%) | 0.078% | | 0.014% |
 | ripple_detuned (own) | 0.5% (stretch 0.1%) | 0.058% | | 0.012% |
-| integrator_pm, 29 samples | 55 deg min | 61.4 deg | 66.0 deg | 2.1 deg |
-| integrator_reset_pm (own), 29 samples | 45 deg min | 59.5 deg | 60.3 deg | 0.27 deg |
+| integrator_pm | 55 deg min | 61.4 deg | 65.9 deg | 2.1 deg |
+| integrator_reset_pm (own) | 45 deg min | 59.5 deg | 60.3 deg | 0.28 deg |
 | OTA input offset (ota_op.vos_mv, schematic) | | -2.40 and +2.63 mV | | 1.32 mV |
 | buffer input offset (buf_loop.vos_mv, schematic, magnitude) | | 3.12 mV | | 0.83 mV |
 | comparator offset at 0.75 V (cmp_dc.offset_lo_mv, schematic) | | -5.6 and +9.2 mV | | 4.3 mV |
 | comparator offset at 1.25 V less that at 0.75 V (cmp_dc.doffset_mv) | | 10.4 mV | | 2.6 mV |
 
 Every sample meets its row, and all thirty ripple samples, 10 MHz and detuned, stay
-under the 0.1% stretch. One sample (sample 2) of the stability bench found no
-operating point: ngspice's gmin and source stepping both failed, with the four servo
-rigs' outputs left at 1.78 V and -0.47 V, and a nodeset of each output did not help.
-It is a listed miss; the phase margins above are of the other 29 samples. The
+under the 0.1% stretch. In an earlier run one sample (sample 2) of the stability
+bench found a false operating point: ngspice's gmin and source stepping both failed
+under signoff's HSPICE compatibility mode, and the unlimited servos left their rigs'
+outputs at 1.78 V and -0.47 V. The servo's current is now limited to 20 uA, and all
+thirty samples reach their operating point (`signoff sim signoff/felt.toml stability
+--corner tt --samples 30`, rerun alone; the nominal margins are unchanged). The
 comparator's offset difference between its two thresholds is a gain error of up to
 2% that the trim takes; its drift is in the model.
 

@@ -189,4 +189,17 @@ The first CI run on the extracted core failed the span bench at every corner: th
 20 MOhm reading had not ended when the 255 us transient did. Cint is about 5.5% larger
 on the extracted core, and 12% more at ss_cold's high capacitor corner, so the 20 MOhm
 window and its approach from VG to VSTART take up to 260 us after the second start at
-22 us. The transient now runs 300 us.
+22 us. The transient now runs 300 us. Because that took 22 to 28 minutes a corner, the
+eight-ramp 100 kOhm reading that the release rows need at every corner now has its own
+short bench, `release`, and the span bench runs only at tt, where its rows are judged.
+
+## Stability bench: a false operating point in one mismatch sample
+Of thirty mismatch samples at tt, sample 2 ended the stability bench's operating point
+with the four servo rigs' outputs at 1.78 V and -0.47 V, and its loop gain never fell
+through 1. The same deck converged when run without signoff's init file, and failed
+again with `ngbehavior=hsa` alone, under which gmin and source stepping both failed and
+the transient operating point settled on a false state. The servo's 10 mS
+transconductance had no limit, so during the search it could drag the summing node far
+outside the OTA's input range. The servo's current is now limited to 20 uA (four times
+the 100 kOhm sensor's 5 uA) by a tanh, and all thirty samples converge. The nominal
+margins did not move.
