@@ -36,12 +36,22 @@ vnr1 NR1 0 pwl(0 {vddd} 18u {vddd} 18.001u 0)
 vnr0 NR0 0 pwl(0 {vddd} 18u {vddd} 18.001u 0)
 xctl VDDD VDDA 0 RSTN START NR5 NR4 NR3 NR2 NR1 NR0 CMP RST SEL DLY1 DLY0 DONE ERRO ERRS COUNT bench_ctrl
 
+* END OF RUN
+* A delayed copy of DONE, armed after 100 us, ends the run about 70 ns after the 20 MOhm
+* reading is done (40 of the 300 us at tt), once its count has been read out. ngspice
+* then reports the transient as interrupted.
+edone done_copy 0 DONE 0 1
+rdone done_copy done_late 100k
+cdone done_late 0 1p
+bdone end_run 0 v = time > 100u ? v(done_late) : 0
+
 .control
 * A step of at most 1 ns, the controller's time unit, so that no rejected step takes
 * ngspice back behind the time that Icarus has reached.
 set wr_singlescale
 set wr_vecnames
-save v(DONE) v(COUNT) v(START) v(RST) v(SEL) v(CMP) i(vdda)
+save v(DONE) v(COUNT) v(START) v(RST) v(SEL) v(CMP) i(vdda) v(end_run)
+stop when v(end_run) > 0.8
 tran 5n 300u 0 1n
 wrdata span.dat v(DONE) v(COUNT) v(START) v(RST) v(SEL) v(CMP) i(vdda)
 .endc

@@ -280,6 +280,11 @@ proc model::check_log {deck text} {
 }
 
 proc model::icarus {name macro arguments} {
+    return [icarus_finish $name [icarus_start $name $macro $arguments]]
+}
+
+# Compiles the model with its parameters in folder name and starts it; returns its channel.
+proc model::icarus_start {name macro arguments} {
     variable root
     file mkdir $name
     set handle [open [file join $name params.svh] w]
@@ -290,12 +295,15 @@ proc model::icarus {name macro arguments} {
     if {[catch {exec iverilog -g2012 -o [file join $name model.vvp] {*}$sources >& [file join $name iverilog.log]}]} {
         error "model: iverilog failed; see $name/iverilog.log"
     }
-    if {[catch {exec vvp -n [file join $name model.vvp] {*}$arguments > [file join $name run.log] 2>@1}]} {
+    return [open [list | vvp -n [file join $name model.vvp] {*}$arguments > [file join $name run.log] 2>@1] w]
+}
+
+# Waits for the run started in folder name and returns what it printed.
+proc model::icarus_finish {name channel} {
+    if {[catch {close $channel}]} {
         error "model: vvp failed; see $name/run.log"
     }
-    set handle [open [file join $name run.log]]
-    set text [read $handle]
-    close $handle
+    set text [measure::slurp [file join $name run.log] "model log"]
     if {[regexp -line {^(error|ERROR).*$} $text line]} {
         error "model: $line"
     }
@@ -391,11 +399,16 @@ proc model::main {arguments} {
     # HELD READINGS
     set grid [grid]
     write_list grid.txt $grid
-    set held {}
+    # The four extremes' sweeps run side by side.
+    set runs {}
     foreach condition [lrange $conditions 1 end] {
-        lassign $condition temp vdd tag
-        set readings [read_readings [icarus sweep_$tag [parameter_macro [dict get $models $tag]] \
-                                         [list +list=[file normalize grid.txt] +ramps=$ramps]] [llength $grid]]
+        set tag [lindex $condition 2]
+        dict set runs $tag [icarus_start sweep_$tag [parameter_macro [dict get $models $tag]] \
+                                [list +list=[file normalize grid.txt] +ramps=$ramps]]
+    }
+    set held {}
+    dict for {tag channel} $runs {
+        set readings [read_readings [icarus_finish sweep_$tag $channel] [llength $grid]]
         say err_${tag}_pct [lindex [worst_error $readings $a $b] 0]
         lappend held {*}$readings
     }
