@@ -111,7 +111,7 @@ heldout: all
 	signoff sim signoff/felt.toml model_heldout --corner ff_hot --out build/heldout/ff_hot
 
 # SENSOR FAULTS
-# A shorted and then an open sensor on the whole circuit: about two hours a corner,
+# A shorted and then an open sensor on the whole circuit: about 90 minutes a corner,
 # the two corners side by side.
 sensorfault: all
 	rm -rf build/sensorfault

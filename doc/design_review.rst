@@ -81,7 +81,7 @@ that covers it. Where that test is not built yet, the case stands in
        integrator cannot be reset; ``err_open`` with no start crossing, or a window,
        within 2^16 clocks.
      - ``tests/ctrl``; ``make sensorfault`` (``sensorfault`` bench at ss_cold and
-       ff_hot, about 25 minutes a corner, outside CI).
+       ff_hot, about 90 minutes a corner on the extracted core, outside CI).
    * - S1
      - A comparator output still high from the last stop crossing outlasts the
        16-clock reset, so the next ramp starts at once and reads about 10% long at

@@ -89,9 +89,8 @@ The trim takes the gain. `make demo` reads 1 MOhm at tt as 1056 counts over two 
 the bench's 1 kOhm source).
 `make halfswitch` moves the 1 MOhm ramp at tt by 0.01% with the reset switch at half
 width (design review R2 allows 0.1%; schematic). A shorted and then an open sensor at
-ss_cold and ff_hot (`make sensorfault`) ended with err_short and err_open and no wrong
-flag when last run, on the first whole circuit (schematic); it has not been rerun on
-the extracted core.
+ss_cold and ff_hot (`make sensorfault`, on the extracted core) ended with err_short
+and then err_open set, and no wrong flag.
 
 `doc/datasheet.md` holds the pins, operating conditions, every row's worst figure and
 margin, the curves and a noise estimate from `.noise` (`make noise`). Every row and
@@ -279,15 +278,16 @@ the ramp time and the resistance that it reads.
 project's own tests and `signoff run` on each configuration in `signoff/`
 (`felt.toml`, the whole design, and `felt_core.toml`, the drawn core alone), and ends
 in a line `N passed, N failed`. On a clean clone with an empty HOME, `.ci/run` took
-33 minutes on 8 cores (1979 s for the tests), more than the 20 to 30 minutes aimed at:
-the span bench's whole-circuit 300 us with the controller co-simulated at a 1 ns step
-takes 22 to 28 minutes a corner on the extracted core, and the three corners run side
-by side.
+29 minutes on 8 cores (1721 s for the tests), with the two simulations of
+`make sensorfault` running beside it. Most of that is the span bench at tt: the whole
+circuit over 256 us with the controller co-simulated at a 1 ns step, about 15 minutes
+when it runs alone. The release rows have their own 18 us bench at every corner, and
+the planted faults take about 5 minutes after the rows.
 
 Longer runs, outside CI, whose results are recorded above: `make crossings`,
 `make opcheck`, `make mismatch`, `make halfswitch` (the reset switch at half width,
 design review R2), `make sensorfault` (a shorted and an open sensor on the whole
-circuit, about 25 minutes a corner), `make layout-png`, `make plots` (the datasheet's
+circuit on the extracted core, about 90 minutes a corner), `make layout-png`, `make plots` (the datasheet's
 curves) and `make noise`.
 
 ## Tools
