@@ -1,6 +1,7 @@
 namespace eval logic {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
+source [file join $logic::root scripts measure.tcl]
 
 proc logic::say {name value} {
     puts "$name = $value"
@@ -90,9 +91,7 @@ proc logic::icarus {name sources} {
     if {[catch {exec vvp -n $name.vvp > $name.log 2>@1} message]} {
         error "logic: vvp failed on $name ($message); see [file normalize $name.log]"
     }
-    set handle [open $name.log]
-    set text [read $handle]
-    close $handle
+    set text [measure::slurp $name.log "Icarus log"]
     if {[catch {check_run $name $text} message]} {
         error "$message; see [file normalize $name.log]"
     }

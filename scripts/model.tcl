@@ -262,9 +262,7 @@ proc model::spice {deck} {
     if {[catch {exec ngspice -b [file join $root benches model $deck] >& $log} message]} {
         error "model: ngspice failed on $deck ($message); see $log"
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [measure::slurp $log "ngspice log"]
     if {[catch {check_log $deck $text} message]} {
         error "$message; see $log"
     }
