@@ -404,9 +404,20 @@ proc model::main {arguments} {
         dict set runs $tag [icarus_start sweep_$tag [parameter_macro [dict get $models $tag]] \
                                 [list +list=[file normalize grid.txt] +ramps=$ramps]]
     }
-    set held {}
+    # Every sweep ends before a failed one is reported, so that none writes on after the bench.
+    set logs {}
+    set failure ""
     dict for {tag channel} $runs {
-        set readings [read_readings [icarus_finish sweep_$tag $channel] [llength $grid]]
+        if {[catch {dict set logs $tag [icarus_finish sweep_$tag $channel]} message] && $failure eq ""} {
+            set failure $message
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    set held {}
+    dict for {tag text} $logs {
+        set readings [read_readings $text [llength $grid]]
         say err_${tag}_pct [lindex [worst_error $readings $a $b] 0]
         lappend held {*}$readings
     }
