@@ -73,10 +73,10 @@ bias, ladder and buffer as schematics; signoff's own table labels such a mixed n
 
 The planted faults are caught. The OTA's Miller capacitor at a quarter of its area
 (schematic and layout) takes `integrator_pm` to 13 to 23 degrees. Segment B of the
-ladder (VSTART to VSTOP) drawn in res_xhigh_po, sized for the same 2.5 kOhm a unit at
-27 C, leaves the 27 C trim untouched, but the two resistor types' temperature
-coefficients move the ladder ratio at the extremes, and `trimmed_error` reads 5.0 to
-5.2% on the model. The release phase that loses its carry into the edge bit fails
+ladder (VSTART to VSTOP) drawn in res_xhigh_po, sized for about the same 2.5 kOhm a
+unit at 27 C (a ladder ratio of 0.991 at tt), is taken up by the 27 C trim, but the
+two resistor types' temperature coefficients move the ladder ratio at the extremes,
+and `trimmed_error` reads 5.0 to 5.2% on the model. The release phase that loses its carry into the edge bit fails
 `logic_bench`, and the OTA's output vias left out fail LVS in `felt_core.toml`.
 
 Cint on the extracted core is about 10.55 pF at tt, not 10.00 pF: Magic extracts
