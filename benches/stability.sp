@@ -9,7 +9,11 @@ felt stability: integrator and buffer loop gains by Tian's probe at the INN join
 * The servo's current is limited to 20 uA, four times the 100 kOhm sensor's 5 uA:
 * unlimited, it drove one mismatch sample at tt into a false operating point with OUT
 * below ground when gmin stepping failed.
-.subckt stab_rig VDDA VSS VREF rsens=1meg vout=1.0 servo=1 rdc=1g rst=0 ai=0 ab=0
+.subckt stab_rig VDDA VSS rsens=1meg vout=1.0 servo=1 rdc=1g rst=0 ai=0 ab=0
+* Each rig has its own reference source and 1 kOhm: a shared VREF sags under seven
+* ladders and takes every loop off its operating point.
+vref  vref_s VSS 1.25
+rref  vref_s VREF 1k
 xbias VDDA VSS PB NB felt_bias
 xlad  VREF VSS VSTOP VSTART VG VSR felt_ladder
 xbuf  VDDA VSS PB NB VSR INNB SNS_DRV felt_buf
@@ -36,21 +40,25 @@ bsvi VSS SNS_IN i = 20u*tanh(v(lp)*10m/20u)
 .include felt_io.spice
 
 vdda VDDA 0 {vdd}
-vref vref_s 0 1.25
-rref vref_s VREF 1k
+
+* TAP REFERENCE
+* A lone ladder on its own source: the levels that every rig's VG and SNS_DRV must hold.
+vreft vreft_s 0 1.25
+rreft vreft_s vref_t 1k
+xlreft vref_t 0 vstop_t vstart_t vg_tap vsr_tap felt_ladder
 
 * INTEGRATOR: 100 kOhm and 20 MOhm, OUT at 0.75 V and 1.25 V
-xi1 VDDA 0 VREF stab_rig rsens=100k vout=0.75 ai=1
-xi2 VDDA 0 VREF stab_rig rsens=100k vout=1.25 ai=1
-xi3 VDDA 0 VREF stab_rig rsens=20meg vout=0.75 ai=1
-xi4 VDDA 0 VREF stab_rig rsens=20meg vout=1.25 ai=1
+xi1 VDDA 0 stab_rig rsens=100k vout=0.75 ai=1
+xi2 VDDA 0 stab_rig rsens=100k vout=1.25 ai=1
+xi3 VDDA 0 stab_rig rsens=20meg vout=0.75 ai=1
+xi4 VDDA 0 stab_rig rsens=20meg vout=1.25 ai=1
 
 * INTEGRATOR IN RESET: the switch closed, no servo
-xi5 VDDA 0 VREF stab_rig rsens=100k servo=0 rdc=1e15 rst=1 ai=1
+xi5 VDDA 0 stab_rig rsens=100k servo=0 rdc=1e15 rst=1 ai=1
 
 * BUFFER: 100 kOhm and 20 MOhm
-xb1 VDDA 0 VREF stab_rig rsens=100k ab=1
-xb2 VDDA 0 VREF stab_rig rsens=20meg ab=1
+xb1 VDDA 0 stab_rig rsens=100k ab=1
+xb2 VDDA 0 stab_rig rsens=20meg ab=1
 
 * Each servo's output level is given to the operating point: without it one mismatch
 * sample at tt found no operating point and left OUT below ground.
@@ -61,7 +69,10 @@ xb2 VDDA 0 VREF stab_rig rsens=20meg ab=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(xi1.out) v(xi2.out) v(xi3.out) v(xi4.out) v(xi5.out) v(xb1.sns_drv) v(xb2.sns_drv) > stability_op.txt
+wrdata stability_op.dat v(vg_tap) v(vsr_tap)
++ v(xi1.out) v(xi2.out) v(xi3.out) v(xi4.out) v(xi5.out)
++ v(xi1.vg) v(xi2.vg) v(xi3.vg) v(xi4.vg) v(xi5.vg) v(xb1.vg) v(xb2.vg)
++ v(xi1.sns_drv) v(xi2.sns_drv) v(xi3.sns_drv) v(xi4.sns_drv) v(xi5.sns_drv) v(xb1.sns_drv) v(xb2.sns_drv)
 ac dec 20 10 1g
 let i1 = v(xi1.sns_in)
 let i2 = v(xi2.sns_in)

@@ -251,3 +251,30 @@ proc measure::phase_margin {frequencies gains} {
     }
     error "measure: the loop gain never falls through 1"
 }
+
+# MIM PLATES
+# Capacitance that an extracted netlist puts between the two plates of its one MIM
+# device, beside the device itself, in fF.
+proc measure::plate_extra_ff {path} {
+    set plates {}
+    set lines [split [measure::slurp $path "netlist"] \n]
+    foreach line $lines {
+        if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\M} $line -> top bottom]} {
+            lappend plates [list $top $bottom]
+        }
+    }
+    if {[llength $plates] != 1} {
+        error "measure: $path holds [llength $plates] MIM devices, not one"
+    }
+    lassign [lindex $plates 0] top bottom
+    set extra 0.0
+    foreach line $lines {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} continue
+        if {!(($a eq $top && $b eq $bottom) || ($a eq $bottom && $b eq $top))} continue
+        if {![regexp {^([0-9.eE+-]+)f$} $value -> femto] || ![string is double -strict $femto]} {
+            error "measure: $path: '$value' is no capacitance in fF"
+        }
+        set extra [expr {$extra + $femto}]
+    }
+    return $extra
+}

@@ -16,6 +16,7 @@ namespace eval model {
     variable trim_ohms {100e3 10e6}
     variable agree_ohms 1e6
     variable heldout_ohms {330e3 4.7e6}
+    variable half_clock_s 10e-9
 }
 
 proc model::say {name value} {
@@ -225,6 +226,23 @@ proc model::worst_error {readings a b} {
     return [list $worst $where]
 }
 
+# RELEASE PHASES
+# The eight phases are the four taps after the rising clock edge, then the same after
+# the falling edge half a clock later: the widest gap between neighbours, in seconds.
+proc model::phase_gap {taps half} {
+    if {[llength $taps] != 4} {
+        error "model: [llength $taps] release taps, not 4"
+    }
+    set widest [expr {$half - ([lindex $taps 3] - [lindex $taps 0])}]
+    foreach early [lrange $taps 0 2] late [lrange $taps 1 3] {
+        if {$late <= $early} {
+            error "model: release taps [join $taps { }] do not rise"
+        }
+        set widest [expr {max($widest, $late - $early)}]
+    }
+    return $widest
+}
+
 proc model::agreement_pct {model transistors} {
     if {$transistors <= 0} {
         error "model: transistor ramp time [format %.4g $transistors] s"
@@ -336,6 +354,7 @@ proc model::main {arguments} {
     variable trim_ohms
     variable agree_ohms
     variable heldout_ohms
+    variable half_clock_s
 
     set heldout [expr {[lindex $arguments 0] eq "heldout"}]
     env SIGNOFF_HEADER
@@ -426,6 +445,7 @@ proc model::main {arguments} {
     say err_worst_kohm [expr {$ohms / 1e3}]
 
     # BLOCK FIGURES OF EACH CONDITION
+    set widest 0.0
     foreach condition $conditions {
         lassign $condition temp vdd tag
         set values [dict get $models $tag]
@@ -437,7 +457,11 @@ proc model::main {arguments} {
         say ladder_ratio_$tag [expr {([dict get $values VSTOP] - [dict get $values VSTART]) / ([dict get $values VG] - [dict get $values VSR])}]
         say cmp_skew_ns_$tag [expr {([dict get $values RISE_HI_MID] - [dict get $values RISE_LO_MID]) * 1e9}]
         say tap_span_ns_$tag [expr {([dict get $values TAP3] - [dict get $values TAP0]) * 1e9}]
+        set gap [phase_gap [lmap code {0 1 2 3} {dict get $values TAP$code}] $half_clock_s]
+        say phase_gap_ns_$tag [expr {$gap * 1e9}]
+        set widest [expr {max($widest, $gap)}]
     }
+    say phase_gap_ns [expr {$widest * 1e9}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -24,24 +24,36 @@ proc table {name} {
 # CONVERT
 # One reading of a 1 MOhm sensor: convert.dat, ramps a reading as the argument.
 proc convert {ramps} {
-    set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
     set data [table convert.dat]
-    set counts [measure::readings $data $level]
-    if {[llength $counts] != 1} {
-        error "post: convert ended [llength $counts] readings, not one"
-    }
-    set count [lindex $counts 0]
+    set count [reading $data convert]
     set ramp_us [expr {$count * $::clock_s / $ramps * 1e6}]
-    say count $count
     say t_ramp_us $ramp_us
     say r_read_kohm [expr {$ramp_us * 1e-6 / $::cint_f / 1e3}]
-    foreach flag {erro errs} name {err_open err_short} {
-        say $name [expr {[lindex [measure::column $data v($flag)] end] > $level}]
-    }
 
     # The reference's load over the whole run
     set times [measure::column $data time]
     say iref_ua [expr {abs([measure::average $times [measure::column $data i(vref)] [lindex $times 0] [lindex $times end]]) * 1e6}]
+}
+
+# The count and flags of a table's one reading; returns the count.
+proc reading {data bench} {
+    set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
+    set counts [measure::readings $data $level]
+    if {[llength $counts] != 1} {
+        error "post: $bench ended [llength $counts] readings, not one"
+    }
+    set count [lindex $counts 0]
+    say count $count
+    foreach flag {erro errs} name {err_open err_short} {
+        say $name [expr {[lindex [measure::column $data v($flag)] end] > $level}]
+    }
+    return $count
+}
+
+# DEMO
+# The count and flags of demo.dat's one reading.
+proc demo {} {
+    reading [table demo.dat] demo
 }
 
 # SPAN, RELEASE
@@ -112,10 +124,40 @@ proc shift {args} {
     say shift_pct [measure::worst_shift_pct [lindex $ramps 0] [lrange $ramps 1 end]]
 }
 
+# OPERATING POINT
+# Every rig's node against the tap that it must hold, as NODE:TAP column pairs of one
+# table; a node more than 5 mV off fails the bench. Returns the worst offset in mV.
+set tap_tolerance_mv 5.0
+
+proc tap_offsets {data pairs} {
+    set worst 0.0
+    foreach pair $pairs {
+        lassign [split $pair :] node tap
+        set offset [expr {abs([lindex [measure::column $data v($node)] 0] - [lindex [measure::column $data v($tap)] 0]) * 1e3}]
+        if {$offset > $::tap_tolerance_mv} {
+            error "post: $node is [format %.1f $offset] mV off $tap, more than $::tap_tolerance_mv mV"
+        }
+        set worst [expr {max($worst, $offset)}]
+    }
+    return $worst
+}
+
 # STABILITY
 # Loop gains of the stability bench's probes; each argument is PROBE:NAME:FIGURE,
 # and FIGURE is the worst phase margin of the probes that name it.
 proc stability {args} {
+    # Each probe's rig holds VG on the ladder's tap and SNS_DRV on VSR.
+    set op [table stability_op.dat]
+    set vg {}
+    set drive {}
+    foreach entry $args {
+        set rig x[lindex [split $entry :] 0]
+        lappend vg $rig.vg:vg_tap
+        lappend drive $rig.sns_drv:vsr_tap
+    }
+    say vg_off_mv [tap_offsets $op $vg]
+    say sns_drv_off_mv [tap_offsets $op $drive]
+
     set voltages [table stability_v.dat]
     set currents [table stability_i.dat]
     set frequencies [measure::column $voltages frequency]
@@ -171,9 +213,18 @@ proc startup {args} {
 }
 
 # LEAKAGE
-# The worst magnitude of the currents in one operating-point table.
+# The worst magnitude of the currents in one operating-point table, whose every
+# v(RIG.vg) column must hold the ladder's tap v(vg_tap).
 proc leakage {name args} {
     set data [table $name]
+    set pairs {}
+    foreach column [dict keys $data] {
+        if {[regexp {^v\((.+\.vg)\)$} $column -> node]} { lappend pairs $node:vg_tap }
+    }
+    if {$pairs eq ""} {
+        error "post: $name holds no rig's VG"
+    }
+    say vg_off_mv [tap_offsets $data $pairs]
     set worst 0.0
     foreach column $args {
         set current [expr {abs([lindex [measure::column $data $column] 0]) * 1e12}]
@@ -208,8 +259,8 @@ proc flags {args} {
 }
 
 set command [lindex $argv 0]
-if {$command ni {convert span shift stability startup leakage flags}} {
-    puts stderr "usage: post.tcl convert RAMPS | span TABLE OHMS:RAMPS ... | shift TABLE ... | stability PROBE:NAME:FIGURE ...\
+if {$command ni {convert demo span shift stability startup leakage flags}} {
+    puts stderr "usage: post.tcl convert RAMPS | demo | span TABLE OHMS:RAMPS ... | shift TABLE ... | stability PROBE:NAME:FIGURE ...\
         | startup TABLE:RAMP_END:SETTLE ... | leakage TABLE COLUMN ...\
         | flags NAME:OPEN:SHORT ..."
     exit 2

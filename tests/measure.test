@@ -178,7 +178,21 @@ test post-convert "count and ramp time from the bits" -body {
     write_table [file join $folder convert.dat] " time v(done) v(count) v(erro) v(errs) i(vref)" \
         {"0 0 0 0 0 -20e-6" "20e-6 0 1e-3 0 0 -20e-6" "20.001e-6 1.8 1e-3 0 0 -20e-6" "21e-6 1.8 1e-3 0 0 -20e-6"}
     lindex [run_post $folder convert 2] 1
-} -result "count = 1000\nt_ramp_us = 10\nr_read_kohm = 1000\nerr_open = 0\nerr_short = 0\niref_ua = 20"
+} -result "count = 1000\nerr_open = 0\nerr_short = 0\nt_ramp_us = 10\nr_read_kohm = 1000\niref_ua = 20"
+
+test post-demo "count and flags of the demo's reading, an open flag raised" -body {
+    set folder [makeDirectory demo]
+    write_table [file join $folder demo.dat] " time v(done) v(count) v(erro) v(errs)" \
+        {"0 0 0 0 0" "20e-6 0 5.25e-3 1.8 0" "20.001e-6 1.8 5.25e-3 1.8 0" "20.1e-6 1.8 5.25e-3 1.8 0"}
+    lindex [run_post $folder demo] 1
+} -result "count = 5250\nerr_open = 1\nerr_short = 0"
+
+test post-demo-two "a demo table with two readings fails" -body {
+    set folder [makeDirectory demo2]
+    write_table [file join $folder demo.dat] " time v(done) v(count) v(erro) v(errs)" \
+        {"0 0 0 0 0" "5e-6 0 1e-4 0 0" "5.001e-6 1.8 1e-4 0 0" "6e-6 0 0 0 0" "9e-6 0 2e-4 0 0" "9.001e-6 1.8 2e-4 0 0" "10e-6 1.8 2e-4 0 0"}
+    lindex [run_post $folder demo] 0
+} -result 1
 
 test post-convert-no-done "a reading that never ends fails" -body {
     set folder [makeDirectory convert2]
@@ -253,10 +267,24 @@ test post-flags "wrong flags are counted" -body {
 
 test post-leakage-orders "worst leakage whichever source carries it" -body {
     set folder [makeDirectory leakage]
-    write_table [file join $folder leakage.dat] " i(va) i(vb)" {"3e-12 -5e-12"}
+    write_table [file join $folder leakage.dat] " i(va) i(vb) v(vg_tap) v(xa.vg) v(xb.vg)" {"3e-12 -5e-12 0.7 0.7012 0.6995"}
     list [lindex [split [lindex [run_post $folder leakage leakage.dat i(va) i(vb)] 1] \n] end] \
          [lindex [split [lindex [run_post $folder leakage leakage.dat i(vb) i(va)] 1] \n] end]
 } -result {{ileak_pa = 5} {ileak_pa = 5}}
+
+test post-leakage-tap "a rig's VG 6 mV under the tap fails, 1.2 mV passes" -body {
+    set folder [makeDirectory leakage_tap]
+    write_table [file join $folder good.dat] " i(va) v(vg_tap) v(xa.vg)" {"3e-12 0.7 0.7012"}
+    write_table [file join $folder low.dat] " i(va) v(vg_tap) v(xa.vg)" {"3e-12 0.7 0.694"}
+    list [lindex [split [lindex [run_post $folder leakage good.dat i(va)] 1] \n] 0] \
+         [lindex [run_post $folder leakage low.dat i(va)] 0]
+} -result {{vg_off_mv = 1.2} 1}
+
+test post-leakage-no-vg "a table without the rigs' VG fails" -body {
+    set folder [makeDirectory leakage_no_vg]
+    write_table [file join $folder leakage.dat] " i(va) v(vg_tap)" {"3e-12 0.7"}
+    lindex [run_post $folder leakage leakage.dat i(va)] 0
+} -result 1
 
 test post-startup "current after the ramp over the operating point's" -body {
     set folder [makeDirectory startup]
@@ -294,6 +322,14 @@ proc stability_tables {folder order} {
     set header " frequency real(p1) imag(p1) real(p2) imag(p2)"
     write_table [file join $folder stability_v.dat] $header $rows_v
     write_table [file join $folder stability_i.dat] $header $rows_i
+    stability_op $folder 0.7 0.2
+}
+
+# The rigs' operating point: VG and SNS_DRV of rigs xp1 and xp2 against taps at 0.7 and 0.2 V
+proc stability_op {folder vg drive} {
+    write_table [file join $folder stability_op.dat] \
+        " v(vg_tap) v(vsr_tap) v(xp1.vg) v(xp2.vg) v(xp1.sns_drv) v(xp2.sns_drv)" \
+        [list "0.7 0.2 0.7 $vg 0.2 $drive"]
 }
 
 test post-stability-orders "worst margin of two probes, whichever holds it" -body {
@@ -307,8 +343,47 @@ test post-stability-orders "worst margin of two probes, whichever holds it" -bod
     set worst
 } -result {53 53}
 
+test post-stability-op "worst offsets of VG and SNS_DRV from their taps" -body {
+    set folder [makeDirectory stability_op]
+    stability_tables $folder {1e5 1e6}
+    stability_op $folder 0.6975 0.2031
+    lrange [split [lindex [run_post $folder stability p1:a:pm_deg p2:b:pm_deg] 1] \n] 0 1
+} -result {{vg_off_mv = 2.5} {sns_drv_off_mv = 3.1}}
+
+test post-stability-op-off "SNS_DRV 6 mV off VSR, or VG 6 mV off its tap, fails" -body {
+    set folder [makeDirectory stability_off]
+    stability_tables $folder {1e5 1e6}
+    stability_op $folder 0.7 0.194
+    set drive [lindex [run_post $folder stability p1:a:pm_deg p2:b:pm_deg] 0]
+    stability_op $folder 0.706 0.2
+    list $drive [lindex [run_post $folder stability p1:a:pm_deg p2:b:pm_deg] 0]
+} -result {1 1}
+
+test post-stability-op-missing "a missing operating-point table fails" -body {
+    set folder [makeDirectory stability_no_op]
+    stability_tables $folder {1e5 1e6}
+    file delete [file join $folder stability_op.dat]
+    lindex [run_post $folder stability p1:a:pm_deg p2:b:pm_deg] 0
+} -result 1
+
 test post-stability-missing "a missing table fails" -body {
     lindex [run_post [makeDirectory stability] stability i1:int:pm_deg] 0
+} -result 1
+
+test mim-known "plate-to-plate capacitance in both node orders, not the substrate's" -body {
+    measure::plate_extra_ff [file join $cases mim unit.spice]
+} -result 27.75
+
+test mim-two "a netlist with two MIM devices fails" -body {
+    catch {measure::plate_extra_ff [file join $cases mim two_units.spice]}
+} -result 1
+
+test mim-garbled "a capacitance without its unit fails" -body {
+    catch {measure::plate_extra_ff [file join $cases mim garbled.spice]}
+} -result 1
+
+test mim-missing "a missing netlist fails" -body {
+    catch {measure::plate_extra_ff [file join $cases mim none.spice]}
 } -result 1
 
 test post-unknown "an unknown bench fails" -body {

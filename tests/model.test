@@ -151,6 +151,24 @@ test worst-empty "no readings fails" -body {
 } -returnCodes error -match glob -result "*no readings*"
 
 # AGREEMENT
+# RELEASE PHASES
+test phase-gap-edge "the gap across the clock edge, when it is the widest" -body {
+    expr {round([model::phase_gap {0.26e-9 2.16e-9 3.97e-9 5.78e-9} 10e-9] * 1e12)}
+} -result 4480
+
+test phase-gap-tap "a long tap, when it is the widest, in either place" -body {
+    list [expr {round([model::phase_gap {0 4.2e-9 6.5e-9 8.8e-9} 10e-9] * 1e12)}] \
+         [expr {round([model::phase_gap {0 2.3e-9 4.6e-9 8.8e-9} 10e-9] * 1e12)}]
+} -result {4200 4200}
+
+test phase-gap-falling "taps that do not rise fail" -body {
+    model::phase_gap {0 2.5e-9 2.0e-9 7.5e-9} 10e-9
+} -returnCodes error -match glob -result "*do not rise*"
+
+test phase-gap-count "three taps fail" -body {
+    model::phase_gap {0 2.5e-9 5e-9} 10e-9
+} -returnCodes error -match glob -result "*not 4*"
+
 test agree-known "model against transistors, in percent of the transistors" -body {
     list [format %.6f [model::agreement_pct 10.1e-6 10e-6]] [format %.6f [model::agreement_pct 9.9e-6 10e-6]]
 } -result {1.000000 1.000000}
