@@ -6,9 +6,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
 RESULTS  := build/test/results
 
-.PHONY: all netlist rtl layout layout-png plots noise demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
+.PHONY: all netlist rtl layout lef mimcheck layout-png plots noise demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
 
-all: netlist rtl layout
+all: netlist rtl layout lef
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -21,19 +21,51 @@ build/netlist/%.spice: xschem/%.sch
 # LAYOUT
 # The core drawn by its Magic script; the GDS and Magic's own files stay in build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 
-layout: build/layout/felt_core.gds build/netlist/felt_core.spice
+LEAVES_DRAWN := felt_bias felt_ladder felt_buf
 
-build/layout/felt_core.gds: $(LAYOUT_SCRIPTS)
+layout: build/layout/felt.gds build/netlist/felt.spice
+
+# The macro: the drawn core and leaves placed and wired by layout/felt.tcl
+build/layout/felt.gds: layout/felt.tcl build/layout/felt_core.gds $(LEAVES_DRAWN:%=build/layout/%.gds)
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/felt.tcl >felt.log 2>&1
+	@test -s $@ || { echo "magic wrote no felt.gds"; tail -20 build/layout/felt.log; exit 1; }
+
+# The macro's LEF, written by Magic from its GDS
+lef: build/lef/felt.lef
+
+build/lef/felt.lef: build/layout/felt.gds layout/lef.tcl
+	@mkdir -p build/lef
+	cd build/lef && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl >magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no felt.lef"; tail -20 build/lef/magic.log; exit 1; }
+
+build/layout/felt_core.gds: layout/felt_core.tcl layout/lib.tcl $(CORE_CELLS:%=layout/%.tcl)
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/felt_core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/felt_core.tcl >magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no felt_core.gds"; tail -20 build/layout/magic.log; exit 1; }
 
-# The layout's picture for the README, outside CI (a generated file, committed)
-layout-png: build/layout/felt_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt_core.gds doc/plots/felt_core_layout.png
+# A leaf drawn alone by layout/cell.tcl, in a folder of its own
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/cell.tcl
+	@mkdir -p build/layout/$*
+	rm -f build/layout/$*/*.mag build/layout/$*/$*.gds $@
+	cd build/layout/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/cell.tcl >magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds"; tail -20 build/layout/$*/magic.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
+
+# MIM EXTRACTION CHECK
+# Magic's sky130A rules extract metal4 over a MIM unit's bottom plate as parasitic
+# capacitance between the plates, which the top plate shields in silicon.
+mimcheck:
+	rm -rf build/mimcheck && mkdir -p build/mimcheck
+	cd build/mimcheck && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mimcheck.tcl >magic.log 2>&1
+	tclsh scripts/mimcheck.tcl build/mimcheck/mim_unit.spice
+
+# The layouts' pictures for the README, outside CI (generated files, committed)
+layout-png: build/layout/felt_core.gds build/layout/felt.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt_core.gds doc/plots/felt_core_layout.png 1200 680
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt.gds doc/plots/felt_layout.png 1600 520
 
 # The datasheet's plots, outside CI (generated files, committed): from the last
 # `signoff run signoff/felt.toml` in build/signoff/felt and a leakage sweep over temperature.
@@ -51,6 +83,11 @@ noise:
 build/netlist/felt_core.spice: spice/felt_core.spice $(NETLISTS)
 	cat spice/felt_core.spice $(CORE_CELLS:%=build/netlist/%.spice) >$@
 
+# The macro's schematic, whole, for its own configuration
+build/netlist/felt.spice: spice/felt.spice spice/felt_core.spice $(NETLISTS)
+	grep -v '^\.include' spice/felt.spice >$@
+	cat spice/felt_core.spice $(NETLISTS) >>$@
+
 # CONTROLLER
 rtl: build/cosim/felt_ctrl.vvp build/rtl/lint.ok
 
@@ -65,9 +102,11 @@ build/cosim/felt_ctrl.vvp: benches/cosim/felt_ctrl_cosim.sv $(RTL)
 	iverilog -g2012 -o $@ $^
 
 # MAIN JOB
-# Converts a 1 MOhm sensor on transistors at the typical corner.
+# Reads 100 kOhm and 10 MOhm on transistors at the typical corner, fits the trim, and
+# reads the sensor R (make demo R=4.7meg), the three runs side by side.
+R ?= 1meg
 demo: all
-	signoff sim signoff/felt.toml convert --corner tt
+	tclsh scripts/demo.tcl $(R)
 
 # CROSSINGS
 # Each block's shortest benches at the locked corners and at the crossings of the
@@ -92,7 +131,7 @@ opcheck: all
 
 build/crossings/%.log:
 	@mkdir -p build/crossings
-	signoff sim corners/crossings.toml $(BENCHES) --corner $* --out build/crossings/$* >$@ 2>&1; \
+	signoff sim corners/crossings.toml $(BENCHES) --corner $* --schematic --out build/crossings/$* >$@ 2>&1; \
 	  code=$$?; grep -v "^row" $@; exit $$code
 
 # MISMATCH
@@ -100,7 +139,7 @@ build/crossings/%.log:
 # input offsets of the OTA, the buffer and the comparator from their block benches.
 mismatch: all
 	rm -rf build/mismatch && mkdir -p build/mismatch
-	signoff sim signoff/felt.toml ota_op buf_loop cmp_dc --corner tt --samples 30 --out build/mismatch/offsets | tee build/mismatch/offsets.log
+	signoff sim signoff/felt.toml ota_op buf_loop cmp_dc --corner tt --schematic --samples 30 --out build/mismatch/offsets | tee build/mismatch/offsets.log
 	signoff sim signoff/felt.toml convert supply ripple detuned stability --corner tt --samples 30 --out build/mismatch/rows | tee build/mismatch/rows.log
 
 # HELD-OUT RESISTANCES
@@ -143,7 +182,7 @@ test: all
 	@tclsh scripts/summary.tcl $(RESULTS)
 
 # Own tests of the measurements: tcltest file and its result's name
-OWN_TESTS := measure:measure flow:flow-reports model:model-measure logic:logic-measure
+OWN_TESTS := measure:measure flow:flow-reports model:model-measure logic:logic-measure demo:demo-trim
 
 own-tests:
 	@mkdir -p build/test

@@ -1,5 +1,5 @@
-"""Writes doc/plots/felt_core_layout.png, the core's layout as KLayout draws it with
-the kit's layer colours, from build/layout/felt_core.gds (make layout-png)."""
+"""Writes a layout's picture as KLayout draws it with the kit's layer colours
+(make layout-png): layout_png.py GDS PNG [WIDTH HEIGHT]."""
 import os
 import sys
 
@@ -18,5 +18,7 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.save_image(png, 1200, 680)
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+height = int(sys.argv[4]) if len(sys.argv) > 4 else 680
+view.save_image(png, width, height)
 print(f"layout_png: wrote {png} from {gds}")

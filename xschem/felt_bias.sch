@@ -82,11 +82,39 @@ C {lab_pin.sym} 1520 170 0 1 {name=l53 lab=PB}
 C {lab_pin.sym} 1480 200 0 0 {name=l54 lab=NB}
 C {lab_pin.sym} 1520 230 0 1 {name=l55 lab=NR}
 C {lab_pin.sym} 1520 200 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1760 200 0 0 {name=R1 W=1 L=93.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1760 170 0 1 {name=l57 lab=NR}
-C {lab_pin.sym} 1760 230 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 1740 200 0 0 {name=l59 lab=VSS}
-T {beta-multiplier R: I ~ 1/(R^2 K')} 1780 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 600 0 0 {name=R1a W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1760 570 0 1 {name=l300 lab=NR}
+C {lab_pin.sym} 1760 630 0 1 {name=l301 lab=RS1}
+C {lab_pin.sym} 1740 600 0 0 {name=l302 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1900 600 0 0 {name=R1b W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 570 0 1 {name=l303 lab=RS1}
+C {lab_pin.sym} 1900 630 0 1 {name=l304 lab=RS2}
+C {lab_pin.sym} 1880 600 0 0 {name=l305 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2040 600 0 0 {name=R1c W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 570 0 1 {name=l306 lab=RS2}
+C {lab_pin.sym} 2040 630 0 1 {name=l307 lab=RS3}
+C {lab_pin.sym} 2020 600 0 0 {name=l308 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2180 600 0 0 {name=R1d W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2180 570 0 1 {name=l309 lab=RS3}
+C {lab_pin.sym} 2180 630 0 1 {name=l310 lab=RS4}
+C {lab_pin.sym} 2160 600 0 0 {name=l311 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2320 600 0 0 {name=R1e W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 570 0 1 {name=l312 lab=RS4}
+C {lab_pin.sym} 2320 630 0 1 {name=l313 lab=RS5}
+C {lab_pin.sym} 2300 600 0 0 {name=l314 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2460 600 0 0 {name=R1f W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2460 570 0 1 {name=l315 lab=RS5}
+C {lab_pin.sym} 2460 630 0 1 {name=l316 lab=RS6}
+C {lab_pin.sym} 2440 600 0 0 {name=l317 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 600 0 0 {name=R1g W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 570 0 1 {name=l318 lab=RS6}
+C {lab_pin.sym} 2600 630 0 1 {name=l319 lab=RS7}
+C {lab_pin.sym} 2580 600 0 0 {name=l320 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2740 600 0 0 {name=R1h W=1 L=10.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2740 570 0 1 {name=l321 lab=RS7}
+C {lab_pin.sym} 2740 630 0 1 {name=l322 lab=VSS}
+C {lab_pin.sym} 2720 600 0 0 {name=l323 lab=VSS}
+T {beta-multiplier R, eight units in series as drawn: I ~ 1/(R^2 K'); 10.68 um each gives the 30.8 kOhm of one 93.6 um body with its two heads} 1760 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=MS1a W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 230 0 1 {name=l60 lab=S1}
 C {lab_pin.sym} 2000 200 0 0 {name=l61 lab=NB}
@@ -128,18 +156,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 400 0 0 {name=C3 model=cap_mim_m3_1 W=6 L
 C {lab_pin.sym} 1760 370 0 1 {name=l84 lab=X}
 C {lab_pin.sym} 1760 430 0 1 {name=l85 lab=VDDA}
 T {~70 fF: kicks X up on a fast VDDA ramp} 1780 340 0 0 0.2 0.2 {}
-C {capa.sym} 2020 400 0 0 {name=Cw_NR m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2020 370 0 1 {name=l86 lab=NR}
-C {lab_pin.sym} 2020 430 0 1 {name=l87 lab=VSS}
-C {capa.sym} 200 600 0 0 {name=Cw_X m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 570 0 1 {name=l88 lab=X}
-C {lab_pin.sym} 200 630 0 1 {name=l89 lab=VSS}
-C {capa.sym} 460 600 0 0 {name=Cw_S1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 570 0 1 {name=l90 lab=S1}
-C {lab_pin.sym} 460 630 0 1 {name=l91 lab=VSS}
-C {capa.sym} 720 600 0 0 {name=Cw_S2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 570 0 1 {name=l92 lab=S2}
-C {lab_pin.sym} 720 630 0 1 {name=l93 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MS1d W=0.42 L=10 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 830 0 1 {name=lMS1dd lab=S4}
 C {lab_pin.sym} 180 800 0 0 {name=lMS1dg lab=NB}
@@ -155,12 +171,3 @@ C {lab_pin.sym} 740 830 0 1 {name=lMS1fd lab=X}
 C {lab_pin.sym} 700 800 0 0 {name=lMS1fg lab=NB}
 C {lab_pin.sym} 740 770 0 1 {name=lMS1fs lab=S5}
 C {lab_pin.sym} 740 800 0 1 {name=lMS1fb lab=VDDA}
-C {capa.sym} 980 600 0 0 {name=Cw_S3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 570 0 1 {name=lcwS3a lab=S3}
-C {lab_pin.sym} 980 630 0 1 {name=lcwS3b lab=VSS}
-C {capa.sym} 1240 600 0 0 {name=Cw_S4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1240 570 0 1 {name=lcwS4a lab=S4}
-C {lab_pin.sym} 1240 630 0 1 {name=lcwS4b lab=VSS}
-C {capa.sym} 1500 600 0 0 {name=Cw_S5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 570 0 1 {name=lcwS5a lab=S5}
-C {lab_pin.sym} 1500 630 0 1 {name=lcwS5b lab=VSS}

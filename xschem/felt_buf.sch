@@ -181,18 +181,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CC model=cap_mim_m3_1 W=45 L
 C {lab_pin.sym} 200 770 0 1 {name=l127 lab=Z}
 C {lab_pin.sym} 200 830 0 1 {name=l128 lab=OUT}
 T {Miller capacitor: sets UGF below the output pole at 10 pF} 220 740 0 0 0.2 0.2 {}
-C {capa.sym} 460 800 0 0 {name=Cw_TAIL m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 770 0 1 {name=l129 lab=TAIL}
-C {lab_pin.sym} 460 830 0 1 {name=l130 lab=VSS}
-C {capa.sym} 720 800 0 0 {name=Cw_D1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 770 0 1 {name=l131 lab=D1}
-C {lab_pin.sym} 720 830 0 1 {name=l132 lab=VSS}
-C {capa.sym} 980 800 0 0 {name=Cw_D2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 770 0 1 {name=l133 lab=D2}
-C {lab_pin.sym} 980 830 0 1 {name=l134 lab=VSS}
-C {capa.sym} 1240 800 0 0 {name=Cw_Z m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1240 770 0 1 {name=l135 lab=Z}
-C {lab_pin.sym} 1240 830 0 1 {name=l136 lab=VSS}
-C {capa.sym} 1500 800 0 0 {name=Cw_Z1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 770 0 1 {name=l137 lab=Z1}
-C {lab_pin.sym} 1500 830 0 1 {name=l138 lab=VSS}

@@ -10,7 +10,7 @@ C {opin.sym} -300 -360 0 0 {name=p3 lab=VSTOP}
 C {opin.sym} -300 -340 0 0 {name=p4 lab=VSTART}
 C {opin.sym} -300 -320 0 0 {name=p5 lab=VG}
 C {opin.sym} -300 -300 0 0 {name=p6 lab=VSR}
-T {Instances are written in the row's physical order: units 1-4, then segment A (VSR..VG, units 5-14) and segment B (VSTART..VSTOP, units 16-25) alternating A5 B16 A6 B17 ... A14 B25, then unit 15. Unit k sits between tap k-1 and tap k counted from VSS; every unit is one 2.5 kOhm size.} 200 -500 0 0 0.2 0.2 {}
+T {Segment A (VSR..VG, units 5-14) and segment B (VSTART..VSTOP, units 16-25) interdigitate in the drawn row (layout/felt_ladder.tcl), left to right: dummy, unit 15, B16 A14 B17 A13 ... B25 A5, units 4 3 2 1, dummy. Unit k sits between tap k-1 and tap k counted from VSS; every unit is one 2.5 kOhm size.} 200 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R01_u1 W=2 L=14.165 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=VSS}
@@ -133,66 +133,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C4 model=cap_mim_m3_1 W=40 
 C {lab_pin.sym} 1500 570 0 1 {name=l85 lab=VSR}
 C {lab_pin.sym} 1500 630 0 1 {name=l86 lab=VSS}
 T {3.2 pF tap decoupling} 1520 540 0 0 0.2 0.2 {}
-C {capa.sym} 1760 600 0 0 {name=Cw_N1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 570 0 1 {name=l87 lab=N1}
-C {lab_pin.sym} 1760 630 0 1 {name=l88 lab=VSS}
-C {capa.sym} 2020 600 0 0 {name=Cw_N2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2020 570 0 1 {name=l89 lab=N2}
-C {lab_pin.sym} 2020 630 0 1 {name=l90 lab=VSS}
-C {capa.sym} 200 800 0 0 {name=Cw_N3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 770 0 1 {name=l91 lab=N3}
-C {lab_pin.sym} 200 830 0 1 {name=l92 lab=VSS}
-C {capa.sym} 460 800 0 0 {name=Cw_N5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 770 0 1 {name=l93 lab=N5}
-C {lab_pin.sym} 460 830 0 1 {name=l94 lab=VSS}
-C {capa.sym} 720 800 0 0 {name=Cw_N6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 770 0 1 {name=l95 lab=N6}
-C {lab_pin.sym} 720 830 0 1 {name=l96 lab=VSS}
-C {capa.sym} 980 800 0 0 {name=Cw_N7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 770 0 1 {name=l97 lab=N7}
-C {lab_pin.sym} 980 830 0 1 {name=l98 lab=VSS}
-C {capa.sym} 1240 800 0 0 {name=Cw_N8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1240 770 0 1 {name=l99 lab=N8}
-C {lab_pin.sym} 1240 830 0 1 {name=l100 lab=VSS}
-C {capa.sym} 1500 800 0 0 {name=Cw_N9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 770 0 1 {name=l101 lab=N9}
-C {lab_pin.sym} 1500 830 0 1 {name=l102 lab=VSS}
-C {capa.sym} 1760 800 0 0 {name=Cw_N10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 770 0 1 {name=l103 lab=N10}
-C {lab_pin.sym} 1760 830 0 1 {name=l104 lab=VSS}
-C {capa.sym} 2020 800 0 0 {name=Cw_N11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2020 770 0 1 {name=l105 lab=N11}
-C {lab_pin.sym} 2020 830 0 1 {name=l106 lab=VSS}
-C {capa.sym} 200 1000 0 0 {name=Cw_N12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 970 0 1 {name=l107 lab=N12}
-C {lab_pin.sym} 200 1030 0 1 {name=l108 lab=VSS}
-C {capa.sym} 460 1000 0 0 {name=Cw_N13 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 970 0 1 {name=l109 lab=N13}
-C {lab_pin.sym} 460 1030 0 1 {name=l110 lab=VSS}
-C {capa.sym} 720 1000 0 0 {name=Cw_N16 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 970 0 1 {name=l111 lab=N16}
-C {lab_pin.sym} 720 1030 0 1 {name=l112 lab=VSS}
-C {capa.sym} 980 1000 0 0 {name=Cw_N17 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 970 0 1 {name=l113 lab=N17}
-C {lab_pin.sym} 980 1030 0 1 {name=l114 lab=VSS}
-C {capa.sym} 1240 1000 0 0 {name=Cw_N18 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1240 970 0 1 {name=l115 lab=N18}
-C {lab_pin.sym} 1240 1030 0 1 {name=l116 lab=VSS}
-C {capa.sym} 1500 1000 0 0 {name=Cw_N19 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 970 0 1 {name=l117 lab=N19}
-C {lab_pin.sym} 1500 1030 0 1 {name=l118 lab=VSS}
-C {capa.sym} 1760 1000 0 0 {name=Cw_N20 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 970 0 1 {name=l119 lab=N20}
-C {lab_pin.sym} 1760 1030 0 1 {name=l120 lab=VSS}
-C {capa.sym} 2020 1000 0 0 {name=Cw_N21 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2020 970 0 1 {name=l121 lab=N21}
-C {lab_pin.sym} 2020 1030 0 1 {name=l122 lab=VSS}
-C {capa.sym} 200 1200 0 0 {name=Cw_N22 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1170 0 1 {name=l123 lab=N22}
-C {lab_pin.sym} 200 1230 0 1 {name=l124 lab=VSS}
-C {capa.sym} 460 1200 0 0 {name=Cw_N23 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 1170 0 1 {name=l125 lab=N23}
-C {lab_pin.sym} 460 1230 0 1 {name=l126 lab=VSS}
-C {capa.sym} 720 1200 0 0 {name=Cw_N24 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 1170 0 1 {name=l127 lab=N24}
-C {lab_pin.sym} 720 1230 0 1 {name=l128 lab=VSS}
