@@ -23,8 +23,10 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LEAVES_DRAWN := felt_bias felt_ladder felt_buf
+# The core's leaves written alone too, for the model bench's block decks
+CORE_DRAWN := felt_ota felt_rst felt_cmp
 
-layout: build/layout/felt.gds build/netlist/felt.spice
+layout: build/layout/felt.gds build/netlist/felt.spice build/netlist/felt_core.spice $(CORE_DRAWN:%=build/layout/%.gds)
 
 # The macro: the drawn core and leaves placed and wired by layout/felt.tcl
 build/layout/felt.gds: layout/felt.tcl build/layout/felt_core.gds $(LEAVES_DRAWN:%=build/layout/%.gds)
@@ -112,7 +114,7 @@ demo: all
 # Each block's shortest benches at the locked corners and at the crossings of the
 # specification's ranges (corners/crossings.toml), one corner a worker, then every
 # device's model bin with ngspice's parameter check on.
-CROSSINGS     := tt ss_cold ff_hot ff_hot_low ss_hot ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
+CROSSINGS     := tt ss_cold ff_hot ff_hot_low ss_hot ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot ff_lowrc_cold tt_lowrc_cold
 BLOCK_BENCHES := bias_start ladder buf_loop ota_ol ota_loop ota_op rst_leak rst_delay cint cmp_dc cmp_delay cmp_op refsel
 MARGIN_BENCHES := ota_op buf_loop cmp_op
 
@@ -129,10 +131,17 @@ opcheck: all
 	  code=$$?; tclsh scripts/modelcheck.tcl corners/crossings.toml $(CROSSINGS) || code=1; \
 	  grep -h "^row" $(CROSSINGS:%=build/crossings/%.log); exit $$code
 
+# Benches that probe devices inside a block run on its schematic, where the devices
+# keep their names; the others run on the drawn blocks' extractions.
+PROBE_BENCHES := bias_start buf_loop ota_op cmp_op
+
 build/crossings/%.log:
 	@mkdir -p build/crossings
-	signoff sim corners/crossings.toml $(BENCHES) --corner $* --schematic --out build/crossings/$* >$@ 2>&1; \
-	  code=$$?; grep -v "^row" $@; exit $$code
+	@: >$@; code=0; \
+	  drawn="$(filter-out $(PROBE_BENCHES),$(BENCHES))"; probed="$(filter $(PROBE_BENCHES),$(BENCHES))"; \
+	  if [ -n "$$drawn" ]; then signoff sim corners/crossings.toml $$drawn --corner $* --out build/crossings/$*/drawn >>$@ 2>&1 || code=1; fi; \
+	  if [ -n "$$probed" ]; then signoff sim corners/crossings.toml $$probed --corner $* --schematic --out build/crossings/$*/schematic >>$@ 2>&1 || code=1; fi; \
+	  grep -v "^row" $@; exit $$code
 
 # MISMATCH
 # Thirty fixed-seed mismatch samples at tt of the whole circuit's main rows, and the

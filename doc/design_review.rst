@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading before any circuit was drawn, and a second review
 of the plan and the specification followed (R1 to R8). S1 and S2 were found later, in
 simulation. V1 to V8 come from a review of the first whole circuit on transistors, by
-reading its netlists, benches and a 100 kOhm waveform. Each case below held for the
+reading its netlists, benches and a 100 kOhm waveform. W1 to W3 come from a review of
+the landed design with its run folders, before the rest of the macro was drawn. Each case below held for the
 design as it stood. The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the case stands in
 ``signoff/pending``.
@@ -164,3 +165,35 @@ that covers it. Where that test is not built yet, the case stands in
      - Datasheet
      - The ratio cancels the drop; the datasheet states the load.
      - ``convert`` prints ``iref_ua``.
+   * - W1
+     - Magic's sky130A rules put the MIM plane outside metal3 to metal4, so in
+       extraction the top plate shields nothing: metal4 over each unit's bottom plate
+       adds 27.8 fF between the plates, 0.44 pF over Cint's 16 units (4.4%), and the
+       same on every MIM capacitor of the drawn parts. Silicon has no such field.
+     - Figures overstated
+     - None in the layout, since no row fails; the extraction stays as signoff makes
+       it. Every extracted figure that depends on Cint is stated beside its physical
+       estimate.
+     - ``make mimcheck`` (one bare kit unit extracted, plate-to-plate capacitance
+       beyond the device's); README and datasheet.
+   * - W2
+     - The release taps at ff with low passives, -40 C and 1.62 V were 1.84 ns, so the
+       gap from the rising edge's last tap to the falling edge's first was 4.48 ns
+       against R1's 4 ns; the crossings never ran that corner.
+     - Budget
+     - The taps' delay resistors are 28.8 um instead of 24 um. The widest gap is
+       3.75 ns there and 3.60 ns at ss, 105 C, 1.62 V with high passives (``rst_delay``,
+       schematic).
+     - ``release_phase_gap`` row (the ``model`` bench's widest gap over the five
+       conditions it simulates, every corner); ``ff_lowrc_cold`` and ``tt_lowrc_cold``
+       in ``make crossings``.
+   * - W3
+     - The stability bench's seven rigs shared one VREF behind the bench's 1 kOhm, so
+       VREF sagged to 1.124 V and every loop ran about 60 mV below its operating
+       point; the leakage bench's two rigs likewise.
+     - Row measured off its point
+     - Each rig has its own reference source and 1 kOhm. A lone ladder on its own
+       source gives the taps, and the bench fails when a rig's VG or SNS_DRV is more
+       than 5 mV off them.
+     - ``integrator_pm``, ``buffer_pm``, ``integrator_reset_pm`` and ``leakage`` rows;
+       ``tests/measure.test`` (a rig 6 mV off fails).

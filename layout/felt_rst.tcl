@@ -48,12 +48,13 @@ proc draw_felt_rst {} {
         foreach net $set { set t($net) [expr {$yc + 0.7 * $i}] }
         incr i
     }
-    # RC DELAY RESISTORS: A ends on the left, B ends below the capacitors, 28.8 um long
+    # RC DELAY RESISTORS: A ends on the left, B ends below the capacitors
+    set lr 20.0   ;# sized on the extracted cell, whose tap wiring adds a quarter to the delay
     for {set k 1} {$k <= 3} {incr k} {
         set x0 [expr {0.4 + 0.45 * ($k - 1)}]
         set yr [expr {1.9 + 0.9 * $k}]
-        hres XRD$k $x0 $yr 0.35 28.8
-        foreach {net xv} [list A$k [expr {$x0 + 0.6}] B$k [expr {$x0 + 32.36}]] {
+        hres XRD$k $x0 $yr 0.35 $lr
+        foreach {net xv} [list A$k [expr {$x0 + 0.6}] B$k [expr {$x0 + $lr + 3.56}]] {
             cut12 $xv $yr
             rect m2 [expr {$xv - 0.14}] $yr [expr {$xv + 0.14}] $t($net)
             cut23 $xv $t($net)

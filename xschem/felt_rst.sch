@@ -44,11 +44,11 @@ C {lab_pin.sym} 1020 30 0 1 {name=l21 lab=A1}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=T0}
 C {lab_pin.sym} 1020 -30 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD1 W=0.35 L=28.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l25 lab=A1}
 C {lab_pin.sym} 1200 30 0 1 {name=l26 lab=B1}
 C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=VSS}
-T {RC ~3.9 ns: 0.69RC + inverters ~2.8 ns a tap, so the widest phase gap stays under 4 ns with fast devices and low passives at -40 C} 1240 40 0 0 0.2 0.2 {}
+T {~3.4 ns a tap at tt with the drawn tap wiring, so that the widest phase gap stays under 4 ns from ff with low passives at -40 C to ss with high passives at 105 C} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MC1 W=4 L=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l28 lab=VDDA}
 C {lab_pin.sym} 1380 0 0 0 {name=l29 lab=B1}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l44 lab=A2}
 C {lab_pin.sym} 580 200 0 0 {name=l45 lab=T1}
 C {lab_pin.sym} 620 170 0 1 {name=l46 lab=VDDA}
 C {lab_pin.sym} 620 200 0 1 {name=l47 lab=VDDA}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RD2 W=0.35 L=28.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RD2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 170 0 1 {name=l48 lab=A2}
 C {lab_pin.sym} 800 230 0 1 {name=l49 lab=B2}
 C {lab_pin.sym} 780 200 0 0 {name=l50 lab=VSS}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 220 430 0 1 {name=l67 lab=A3}
 C {lab_pin.sym} 180 400 0 0 {name=l68 lab=T2}
 C {lab_pin.sym} 220 370 0 1 {name=l69 lab=VDDA}
 C {lab_pin.sym} 220 400 0 1 {name=l70 lab=VDDA}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RD3 W=0.35 L=28.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RD3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 370 0 1 {name=l71 lab=A3}
 C {lab_pin.sym} 400 430 0 1 {name=l72 lab=B3}
 C {lab_pin.sym} 380 400 0 0 {name=l73 lab=VSS}

@@ -203,3 +203,25 @@ transconductance had no limit, so during the search it could drag the summing no
 outside the OTA's input range. The servo's current is now limited to 20 uA (four times
 the 100 kOhm sensor's 5 uA) by a tanh, and all thirty samples converge. The nominal
 margins did not move.
+
+## Stability and leakage rigs off their operating point
+The stability bench's seven rigs each held a 62.5 kOhm ladder on one VREF behind the
+bench's 1 kOhm, so VREF fell to 1.124 V and VG to 0.63 V at ff_hot, and every loop was
+measured about 60 mV off its point (integrator_pm 61.4 degrees where one reference a
+rig gives 60.5). The leakage bench's two rigs shared VREF the same way. Each rig now
+has its own source, and a lone ladder gives the taps that the measurement checks
+every rig against (5 mV).
+
+## The longer release-tap resistors shorted a tap to VSS
+Lengthening the three delay resistors from 24 to 28.8 um (release-phase gap at ff with
+low passives, cold) moved the third one's metal1 head onto the source strap of the
+DLY0 select inverter, and LVS found B3 merged with VSS. The resistors' staggered
+starts are now 0.45 um apart instead of 0.7 um, which keeps the head 0.2 um clear.
+
+## Bias current 9% low on the drawn bias
+The drawn beta multiplier's resistor is a snake of eight segments, each with its two
+contact heads, where the schematic had one 93.6 um body with two. The extracted
+layout gave 0.912 uA a unit instead of 0.999 uA, and VDDA fell from 90.8 to 80.8 uA.
+The schematic now holds the eight segments as drawn, each 10.68 um, which together
+with their heads give the single body's 30.8 kOhm: 0.998 uA a unit on the extracted
+layout at tt.
