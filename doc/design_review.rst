@@ -177,13 +177,15 @@ that covers it. Where that test is not built yet, the case stands in
      - ``make mimcheck`` (one bare kit unit extracted, plate-to-plate capacitance
        beyond the device's); README and datasheet.
    * - W2
-     - The release taps at ff with low passives, -40 C and 1.62 V were 1.84 ns, so the
-       gap from the rising edge's last tap to the falling edge's first was 4.48 ns
-       against R1's 4 ns; the crossings never ran that corner.
+     - The release taps at ff with low passives, -40 C and 1.62 V were 1.84 ns on the
+       schematic, so the gap from the rising edge's last tap to the falling edge's
+       first was 4.48 ns against R1's 4 ns; the crossings never ran that corner.
      - Budget
-     - The taps' delay resistors are 28.8 um instead of 24 um. The widest gap is
-       3.75 ns there and 3.60 ns at ss, 105 C, 1.62 V with high passives (``rst_delay``,
-       schematic).
+     - The model's block decks now take the drawn switch cell, whose tap wiring makes
+       every tap about a quarter longer than on the schematic, and the taps' delay
+       resistors are resized on that extraction, 20 um instead of 24 um. The widest gap
+       is 3.64 ns at ff with low passives, -40 C, 1.62 V and 3.58 ns at ss with high
+       passives, 105 C, 1.62 V (``rst_delay`` on the extracted cell).
      - ``release_phase_gap`` row (the ``model`` bench's widest gap over the five
        conditions it simulates, every corner); ``ff_lowrc_cold`` and ``tt_lowrc_cold``
        in ``make crossings``.

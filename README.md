@@ -134,20 +134,53 @@ takes the controller through the stock OpenROAD flow for sky130hd at 50 MHz, wit
 slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, to
 detailed routing, with no DRC, antenna or routing violation, 2.63 ns of setup slack and 0.16 ns of hold slack.
 
-## The core's layout
+## The macro's layout
 
-![felt_core layout](doc/plots/felt_core_layout.png)
+![felt layout](doc/plots/felt_layout.png)
 
-`make layout` runs `layout/felt_core.tcl` in Magic, which sources one file a block and
-places and wires them: 242 x 129 um, 31,262 um2. Cint's 16 units sit in a 6 x 6 array
-whose outer ring is dummies, SNS_IN on the top plates over met4 and OUT on the met3
-bottom plates; the OTA's pair (ABBA over BAAB) and mirror and the comparator's pair
-are common-centroid with dummies, each block in its own guard ring. SNS_IN crosses a
-14 um channel from Cint to the switch on met4 and meets no digital line; RST, DLY and
-SEL leave from the bottom edge. `signoff run signoff/felt_core.toml` holds the drawn
-core alone: zero DRC errors in KLayout and Magic, an LVS match, and its leakage into
-SNS_IN at 105 C, 2.6 pA at worst against 50 pA. The picture is made by `make layout-png`
-(`scripts/layout_png.py`, KLayout), from the layout of this commit.
+`make layout` draws every part by its own Magic script and then places and wires them
+into the macro `felt` (`layout/felt.tcl`): 525 x 158 um, 83,071 um2. The ladder, the
+bias and the buffer stand in one row left of the core, each turned so that its pins
+face a channel of met3 tracks along the bottom, and every pin of the macro is on the
+bottom edge below the VSS and VDDA rings (met4). `make lef` writes the macro's LEF
+from Magic (`layout/lef.tcl`), and `signoff/felt_macro.toml` checks it. GDS, LEF and
+extractions stay in `build/`. The picture is made by `make layout-png`
+(`scripts/layout_png.py`, KLayout) from the layout of this commit.
+
+| pin | layer | x, um | |
+|---|---|---|---|
+| VREF | met2 | 86.1 | ladder's top, through the link resistor |
+| SNS_DRV | met2 | 186.4 | buffer's output, 2 um wide; the buffer's INN meets it here on its own line |
+| SNS_IN | met3 | 402.9 | summing node, from the core's channel on met4 |
+| SEL, CMP, RST, DLY1, DLY0 | met2 | 423.2, 482.2, 483.8, 484.8, 485.8 | VDDA logic |
+| VDDA | met3 | 521.5 | inner ring |
+| VSS | met4 | 525.0 | outer ring |
+
+The placement keeps the layout rules of the plan:
+
+- The ladder's two 10-unit segments are interdigitated unit by unit in one row of 27
+  identical units, all in the same orientation, with a dummy at each end. Every
+  jumper between units has the same stubs and vias, and the tap risers and current
+  feeds of both segments are drawn alike (`layout/felt_ladder.tcl`).
+- The bias mirrors and diodes are common-centroid (ABBA for the PB pair and its NB-side
+  pair, the two NB diodes in the middle of the ten-unit nfet row), with the resistor at
+  the cell's far end from the core.
+- The buffer's input pair is two rows of ten fingers, ABBA over BAAB with dummies. The
+  buffer is turned so that its output stage faces the bias: it is 69 um from the
+  ladder and 75 um from Cint.
+- VG and VSR run from the ladder as a pair between two VSS shields. VSR ends at the
+  buffer's input; VG goes on to the core's channel and rises on met5 to the OTA's
+  input.
+- The buffer's output line runs straight down to the SNS_DRV pin, and its INN senses
+  the pin on a line of its own, so no metal that carries the sensor current lies
+  inside the buffer's loop.
+- In the core, SNS_IN leaves the channel on met4 beside Cint's top-plate spine and
+  meets no digital line. The OTA's INN is joined to SNS_IN beside the reset switch.
+
+The core (`layout/felt_core.tcl`, 242 x 129 um, 31,262 um2) is as before: Cint's 16
+units in a 6 x 6 array whose outer ring is dummies, SNS_IN on the top plates (met4)
+and OUT on the met3 bottom plates, the OTA's pair (ABBA over BAAB) and mirror and the
+comparator's pair common-centroid with dummies, each block in its own guard ring.
 
 ## Corners and crossings
 
@@ -270,31 +303,33 @@ comparator's offset difference between its two thresholds is a gain error of up 
 
 ## Use
 
-`make demo` converts a 1 MOhm sensor on transistors at the typical corner, with the
-controller co-simulated in Icarus through ngspice's d_cosim, and prints the count,
-the ramp time and the resistance that it reads.
+`make demo` does what a trim at test does, on transistors at tt with the controller
+co-simulated in Icarus through ngspice's d_cosim: it reads 100 kOhm over eight ramps
+and 10 MOhm over one, fits count = a R + b a ramp, and reads the sensor given as R
+(`make demo R=4.7meg`, default 1 MOhm), the three conversions side by side on the
+extracted macro (`scripts/demo.tcl`, `benches/demo.sp`). It prints each reading's
+count, its trimmed value and its error, and takes about 3 minutes. On this commit at
+tt it printed:
 
-`make test` builds the netlists, the controller and the core's layout, runs the
-project's own tests and `signoff run` on each configuration in `signoff/`
-(`felt.toml`, the whole design, and `felt_core.toml`, the drawn core alone), and ends
-in a line `N passed, N failed`. On a clean clone with an empty HOME, `.ci/run` took
-29 minutes on 8 cores (1721 s for the tests), with the two simulations of
-`make sensorfault` running beside it. Most of that is the span bench at tt: the whole
-circuit over 256 us with the controller co-simulated at a 1 ns step, about 15 minutes
-when it runs alone. The release rows have their own 18 us bench at every corner, and
-the planted faults take about 5 minutes after the rows.
+```
+DEMO_OUTPUT
+```
+
+`make test` builds the netlists, the controller and every layout, runs the project's
+own tests and `signoff run` on each configuration in `signoff/`, and ends in a line
+`N passed, N failed`. CI_TIME_TEXT
 
 Longer runs, outside CI, whose results are recorded above: `make crossings`,
 `make opcheck`, `make mismatch`, `make halfswitch` (the reset switch at half width,
 design review R2), `make sensorfault` (a shorted and an open sensor on the whole
-circuit on the extracted core, about 90 minutes a corner), `make layout-png`, `make plots` (the datasheet's
-curves) and `make noise`.
+circuit, about 90 minutes a corner), `make mimcheck`, `make layout-png`, `make plots`
+(the datasheet's curves) and `make noise`.
 
 ## Tools
 
 The project needs, as installed on the chip machine: ngspice 45 (with d_cosim and
 Icarus's libvvp), xschem, Magic, netgen, KLayout (with its Python module in
-`PYTHON_EXE` for the layout picture), Icarus Verilog, Verilator, Yosys with
+`PYTHON_EXE` for the layout pictures), Icarus Verilog, Verilator, Yosys with
 read_slang, Tcl 8.6 (tcltest), the sky130A kit under `PDK_ROOT`, and `signoff`, the
 project's sign-off command. signoff judges every row at every corner; its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
@@ -306,11 +341,11 @@ failed is on the pending list, `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
 | `spice/` | the levels above: `felt_core`, `felt` |
-| `layout/` | the core's Magic scripts: one a block, `felt_core.tcl` on top, `lib.tcl` shared |
+| `layout/` | Magic scripts: one a block, `felt_core.tcl` for the core, `felt.tcl` for the macro, `cell.tcl` for a block alone, `lib.tcl` shared |
 | `rtl/` | the controller |
 | `benches/` | plain ngspice decks named as the limits name them, block benches in `benches/blocks/`, the controller's d_cosim wrapper |
-| `scripts/` | the benches' measurements and the model-bin check (Tcl), the layout picture (Python) |
-| `signoff/` | the locked limits, the two configurations and the pending list |
+| `scripts/` | the benches' measurements, the model, the demo, the MIM check and the model-bin check (Tcl), the layout pictures (Python) |
+| `signoff/` | the locked limits, the configurations and the pending list |
 | `corners/` | the crossings' configuration, outside CI |
 | `tests/` | tests of the measurements and the controller, and the planted faults |
 | `doc/` | the datasheet, the design review, design failures, plots |

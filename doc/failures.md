@@ -212,11 +212,16 @@ rig gives 60.5). The leakage bench's two rigs shared VREF the same way. Each rig
 has its own source, and a lone ladder gives the taps that the measurement checks
 every rig against (5 mV).
 
-## The longer release-tap resistors shorted a tap to VSS
-Lengthening the three delay resistors from 24 to 28.8 um (release-phase gap at ff with
-low passives, cold) moved the third one's metal1 head onto the source strap of the
-DLY0 select inverter, and LVS found B3 merged with VSS. The resistors' staggered
-starts are now 0.45 um apart instead of 0.7 um, which keeps the head 0.2 um clear.
+## Release taps sized on the schematic, a quarter short on the layout
+The first repair of the release-phase gap lengthened the three delay resistors from
+24 to 28.8 um, sized on the schematic (widest gap 3.75 ns at ff with low passives,
+cold). On that try the third resistor's metal1 head also landed on the DLY0 select
+inverter's source strap, and LVS found B3 merged with VSS; the resistors' staggered
+starts went from 0.7 to 0.45 um apart. Once the model's block decks took the drawn
+switch cell, its taps came out 23 to 28% longer than the schematic's (the m3 tap
+tracks and the resistors' own wiring), and the widest gap at ss with high passives,
+105 C, reached 4.61 ns. The resistors are now 20 um, sized on the extracted cell:
+3.64 ns at ff, cold, and 3.58 ns at ss, hot.
 
 ## Bias current 9% low on the drawn bias
 The drawn beta multiplier's resistor is a snake of eight segments, each with its two
