@@ -28,69 +28,107 @@ of VSTART to its crossing of VSTOP, and sums 1 to 64 such windows.
 
 ## Results
 
-Every row of `signoff/felt.limits.toml`, with the project's own rows below them.
-The core (`felt_ota`, `felt_rst`, `felt_cint`, `felt_refsel`, `felt_cmp`) is drawn, and
-every whole-circuit bench simulates its extracted netlist (Magic, capacitance only)
-with the bias, ladder and buffer as schematics. A figure marked "schematic" is from the
-xschem netlists with estimated wire loads and junction areas.
+Every analog part is drawn, and every configuration in `signoff/` ends `SIGNOFF PASS`.
+Figures come from `.ci/run` on a clean clone of commit 2ca384e, whose circuits and
+benches this commit keeps, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, passives high) and ff_hot (ff, 1.98 V, 105 C, passives low), with six mismatch
+samples at tt where a row asks for them. Magic's extractions are capacitance only.
 
-Figures come from `signoff run signoff/felt.toml`, run by `.ci/run` on a clean clone of
-this commit, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives
-high) and ff_hot (ff, 1.98 V, 105 C, passives low), with six mismatch samples at tt
-where a row asks for them. Its verdict was `SIGNOFF PASS`. "Extracted core" means that
-the deck simulated the flat Magic extraction of `felt_core` (416 capacitors) with the
-bias, ladder and buffer as schematics; signoff's own table labels such a mixed netlist
-"on the schematic".
+| configuration | what it signs off | own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `felt.toml` (kind models) | the whole design: every locked row and the own rows below | | | | |
+| `felt_macro.toml` | the macro `felt`: DRC, LVS, LEF | sensor_bias: bias across 1 MOhm in reset against 10/25 of VREF, 5 mV | 1.37 mV | 1.20 mV | 1.74 mV |
+| `felt_core.toml` | the core: DRC, LVS, fault `out_vias` | core_leakage: SNS_IN at 105 C, 50 pA | 2.26 pA | 2.62 pA | 1.90 pA |
+| `felt_bias.toml` | felt_bias: DRC, LVS | bias_start_ratio: 1 us and 1 ms ramps, 0.95 to 1.05 | 0.99985 | 1.0001 | 0.99994 |
+| `felt_ladder.toml` | felt_ladder: DRC, LVS, fault `ladder_vg_tap` | ladder_ratio: segments' ratio error, 100 ppm | 0.00 ppm | 0.00 ppm | 0.00 ppm |
+| `felt_buf.toml` | felt_buf: DRC, LVS | buf_pm_20m: 10 pF, 20 MOhm, 55 deg | 82.1 deg | 88.2 deg | 76.7 deg |
+
+In `felt.toml` the whole-circuit benches (convert, span, release, ripple, detuned,
+supply) simulate the flat extraction of the macro. The benches that break a loop or
+hold a node (stability, leakage, startup) take the drawn core, bias, ladder and
+buffer, each extracted alone, and the model bench's block decks take the drawn
+leaves, the core's among them, one at a time. Every row of the table below reads
+"met" in signoff's table, none "on the schematic". The ladder's ratio error reads 0
+because the extraction holds no resistance and the units are alike; a resistance
+extraction by hand gave about 10 ppm from one jumper more on a far track in segment A.
 
 | row | limit | tt | ss_cold | ff_hot | status | from |
 |---|---|---|---|---|---|---|
-| ramp_untrimmed: 1 MOhm ramp time | 8 to 12 us | 10.56 us | 11.82 us | 9.36 us | met | convert, extracted core |
-| ripple_shift: 50 mV, 10 MHz, worst of four phases | 0.5% | 0.041% | 0.046% | 0.025% | met | ripple, extracted core |
-| ripple_shift_stretch | 0.1% (stretch) | 0.041% | 0.046% | 0.025% | met | ripple, extracted core |
-| ripple_shift_mismatch (6 samples, tt) | 0.5% | worst 0.078% | | | met | ripple, extracted core |
-| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.012% | 0.0054% | 0.0016% | met | supply, extracted core |
-| supply_shift_mismatch (6 samples, tt) | 0.5% | worst 0.014% | | | met | supply, extracted core |
-| integrator_pm | 55 deg min | 69.4 deg | 79.2 deg | 61.4 deg | met | stability, extracted core |
-| bias_startup: 1 us, 1 ms and reference-first ramps | 0.95 to 1.05 | 1.000 | 0.99995 | 1.000 | met | startup, extracted core |
-| leakage: summing node, 105 C | 200 pA | 2.26 pA | 2.62 pA | 1.90 pA | met | leakage, extracted core |
-| trimmed_error: 100 kOhm to 20 MOhm, 32 ramps | 1.5% | 0.29% | 0.45% | 0.50% | met | model |
-| supply_current: 100 kOhm sensor included | 150 uA | 89.9 uA | | | met | span, extracted core |
-| model_agreement: 1 MOhm ramp | 1% | 0.030% | 0.011% | 0.028% | met | model against extracted core |
-| function_typ: 100 kOhm x 8, 20 MOhm x 1, untrimmed | 10% | 6.25% | | | met | span, extracted core |
-| buffer_pm | 55 deg min | 81.0 deg | 83.3 deg | 78.3 deg | met | stability, extracted core |
+| ramp_untrimmed: 1 MOhm ramp time | 8 to 12 us | 10.56 us | 11.83 us | 9.36 us | met | convert, macro |
+| ripple_shift: 50 mV, 10 MHz, worst of four phases | 0.5% | 0.041% | 0.029% | 0.039% | met | ripple, macro |
+| ripple_shift_stretch | 0.1% (stretch) | 0.041% | 0.029% | 0.039% | met | ripple, macro |
+| ripple_shift_mismatch (6 samples, tt) | 0.5% | worst 0.045% | | | met | ripple, macro |
+| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0076% | 0.0028% | 0.0071% | met | supply, macro |
+| supply_shift_mismatch (6 samples, tt) | 0.5% | worst 0.0028% | | | met | supply, macro |
+| integrator_pm | 55 deg min | 69.7 deg | 79.7 deg | 60.4 deg | met | stability, drawn parts |
+| bias_startup: 1 us, 1 ms and reference-first ramps | 0.95 to 1.05 | 1.000 | 1.0003 | 1.000 | met | startup, drawn parts |
+| leakage: summing node, 105 C | 200 pA | 2.26 pA | 2.62 pA | 1.90 pA | met | leakage, drawn parts |
+| trimmed_error: 100 kOhm to 20 MOhm, 32 ramps | 1.5% | 0.30% | 0.49% | 0.42% | met | model |
+| supply_current: 100 kOhm sensor included | 150 uA | 89.8 uA | | | met | span, macro |
+| model_agreement: 1 MOhm ramp | 1% | 0.016% | 0.005% | 0.021% | met | model against the macro |
+| function_typ: 100 kOhm x 8, 20 MOhm x 1, untrimmed | 10% | 6.25% | | | met | span, macro |
+| buffer_pm | 55 deg min | 81.6 deg | 83.8 deg | 78.7 deg | met | stability, drawn parts |
 | logic_bench | 0 | 0 of 1276 checks | | | met | logic, RTL and model |
 | logic_reset | 0 | 0 | | | met | logic, RTL |
 | flow_violations | 0 | 0 | | | met | flow, routed controller |
 | flow_setup_slack (slow and fast) | 0 ns min | 2.63 ns | | | met | flow |
 | flow_hold_slack (slow and fast) | 0 ns min | 0.16 ns | | | met | flow |
-| integrator_reset_pm (own) | 45 deg min | 60.6 deg | 63.8 deg | 54.6 deg | met | stability, extracted core |
-| release_after_recovery (own) | 0 | 0 of 8 releases | 0 | 0 | met | release, extracted core |
-| release_phases (own): count against analog windows | 0.4% | 0.020% | 0.19% | 0.11% | met | release, extracted core |
-| reference_first (own): VDDA held at 0 V | 0.1 V | 0.0 V | 0.0 V | 0.0 V | met | startup, extracted core |
-| ripple_detuned (own): 9.95 and 10.05 MHz | 0.5% | 0.026% | 0.023% | 0.060% | met | detuned, extracted core |
-| ripple_detuned_stretch (own) | 0.1% (stretch) | 0.026% | 0.023% | 0.060% | met | detuned, extracted core |
-| core_leakage (felt_core.toml, own) | 50 pA | 2.26 pA at 105 C | 2.62 pA | 1.90 pA | met | core_leakage, extracted core alone |
+| integrator_reset_pm (own) | 45 deg min | 61.1 deg | 64.8 deg | 54.6 deg | met | stability, drawn parts |
+| release_after_recovery (own) | 0 | 0 of 8 releases | 0 | 0 | met | release, macro |
+| release_phases (own): count against analog windows | 0.4% | 0.015% | 0.024% | 0.16% | met | release, macro |
+| release_phase_gap (own): widest gap, five conditions | 4 ns | 3.05 ns | 3.58 ns | 3.64 ns | met | model's block decks, drawn switch |
+| reference_first (own): VDDA held at 0 V | 0.1 V | 0.0 V | 0.0 V | 0.0 V | met | startup, drawn parts |
+| ripple_detuned (own): 9.95 and 10.05 MHz | 0.5% | 0.030% | 0.012% | 0.078% | met | detuned, macro |
+| ripple_detuned_stretch (own) | 0.1% (stretch) | 0.030% | 0.012% | 0.078% | met | detuned, macro |
 
-The planted faults are caught. The OTA's Miller capacitor at a quarter of its area
-(schematic and layout) takes `integrator_pm` to 13 to 23 degrees. Segment B of the
-ladder (VSTART to VSTOP) drawn in res_xhigh_po, sized for about the same 2.5 kOhm a
-unit at 27 C (a ladder ratio of 0.991 at tt), is taken up by the 27 C trim, but the
-two resistor types' temperature coefficients move the ladder ratio at the extremes,
-and `trimmed_error` reads 5.0 to 5.2% on the model. The release phase that loses its carry into the edge bit fails
-`logic_bench`, and the OTA's output vias left out fail LVS in `felt_core.toml`.
+The stability and leakage benches give every rig its own reference source and
+1 kOhm, and fail when a rig's VG or SNS_DRV is more than 5 mV off the taps of a lone
+ladder on its own source (design review W3); the worst offset is 0.1 mV. With one
+shared VREF, as before, the integrator's margin at ff_hot had read 61.4 degrees
+against the 60.4 that each loop gives at its own operating point.
 
-Cint on the extracted core is about 10.55 pF at tt, not 10.00 pF: Magic extracts
-538 fF between the array's plates beside its 16 units, 444 fF of which it also finds
-for a bare kit unit, and the rest is wiring and dummies. The untrimmed ramp is
-therefore 5.6% long at tt, and the span bench reads 100 kOhm 6.25% long over eight
-ramps (the analog window 6.27% long, the quantisation 0.02%) and 20 MOhm 5.5% long.
-The trim takes the gain. `make demo` reads 1 MOhm at tt as 1056 counts over two ramps,
-10.56 us. VREF carries 19.6 uA at tt (`convert.iref_ua`, 62.5 kOhm of ladder behind
-the bench's 1 kOhm source).
-`make halfswitch` moves the 1 MOhm ramp at tt by 0.01% with the reset switch at half
-width (design review R2 allows 0.1%; schematic). A shorted and then an open sensor at
-ss_cold and ff_hot (`make sensorfault`, on the extracted core) ended with err_short
-and then err_open set, and no wrong flag.
+The planted faults are caught:
+
+| fault | slip | caught by |
+|---|---|---|
+| miller_quarter | the OTA's Miller capacitor at a quarter of its area, schematic and layout | integrator_pm, 12.1 to 23.4 deg |
+| ladder_xhigh | segment B of the ladder in res_xhigh_po, about 2.5 kOhm a unit at 27 C, schematic and layout | trimmed_error, 4.8 to 5.3% (model) |
+| phase_carry | a release phase loses its carry into the edge bit | logic_bench, 288 failed checks |
+| out_vias (felt_core.toml) | the OTA's output vias left out | LVS |
+| ladder_vg_tap (felt_ladder.toml) | the VG tap drawn on the neighbouring unit's head | LVS |
+
+### Cint and the MIM extraction
+
+Magic's sky130A rules put the MIM layer's plane at planeorder 12, not between metal3
+and metal4, so in extraction the top plate shields nothing: metal4 over each unit's
+metal3 bottom plate is counted again between the plates. `make mimcheck` extracts one
+bare kit unit of Cint's size (17.53 um) and finds 27.8 fF between its plates beside
+the device, 90 aF/um2, which is 0.444 pF over Cint's 16 units (4.4%). In silicon the
+top plate lies between the two metals, so that field does not exist (design review
+W1). No row fails on it, and the extraction stays as signoff makes it. The figures
+that follow Cint, extracted and with the 0.444 pF taken off (physical estimate):
+
+| corner | Cint, extracted | Cint, estimate | 1 MOhm ramp, extracted | ramp, estimate |
+|---|---|---|---|---|
+| tt | 10.55 pF | 10.10 pF | 10.56 us | 10.11 us |
+| ss_cold | 11.82 pF | 11.37 pF | 11.83 us | 11.38 us |
+| ff_hot | 9.35 pF | 8.91 pF | 9.36 us | 8.92 us |
+
+Cint is from the model bench's core deck at 27 C and 1.8 V, the ramps from `convert`.
+The rest of the 10.55 pF at tt beside the kit's 10.0 pF is wiring and dummies. The
+span bench reads 100 kOhm 6.25% long over eight ramps (the analog window 6.27% long,
+the quantisation 0.02%) and 20 MOhm 5.5% long, about 4.4% of which would not be there
+in silicon; the trim takes the gain either way. The same extra capacitance sits on
+every MIM capacitor of the drawn parts (the OTA's and the buffer's Miller capacitors,
+about 4%, and the decoupling capacitors).
+
+`make demo` reads 1 MOhm at tt after its own two-point trim as 1000.3 kOhm (0.03%,
+see Use). VREF carries 19.6 uA at tt (`convert.iref_ua`, 62.5 kOhm of ladder behind
+the bench's 1 kOhm source). Last run before the parts outside the core were drawn
+(not rerun here): `make halfswitch` moved the 1 MOhm ramp at tt by 0.01% with the
+reset switch at half width (design review R2 allows 0.1%; schematic), and
+`make sensorfault` at ss_cold and ff_hot ended a shorted and then an open sensor
+with err_short and then err_open set, and no wrong flag.
 
 `doc/datasheet.md` holds the pins, operating conditions, every row's worst figure and
 margin, the curves and a noise estimate from `.noise` (`make noise`). Every row and
@@ -105,24 +143,28 @@ release taps, the reset settling, and the comparator's delays and trip points at
 threshold, and it drives the unchanged `rtl/felt_ctrl.sv` on the 50 MHz clock in
 Icarus. The `model` bench (`scripts/model.tcl`) simulates those blocks at each
 corner's process, at 27 C and 1.8 V for the trim and at the four temperature and
-supply extremes for the held figures (Cint, the lag, the reset settling and the
-reference switch's delay on the extracted core), fits count = a R + b at 100 kOhm and 10 MOhm, and sweeps 1140 resistances from
-100 kOhm to 20 MOhm (0.1% steps up to 300 kOhm) at 32 ramps at each extreme.
+supply extremes for the held figures, every block on its drawn and extracted cell
+(Cint, the lag, the reset settling and the reference switch's delay on the extracted
+core), fits count = a R + b at 100 kOhm and 10 MOhm, and sweeps 1140 resistances from
+100 kOhm to 20 MOhm (0.1% steps up to 300 kOhm) at 32 ramps at each extreme. It also
+prints the widest gap between neighbouring release phases at each of its five
+conditions (design review W2): 3.64 ns at worst, at ff_hot's process at -40 C and
+1.62 V, against R1's 4 ns.
 
-| corner | trimmed_error (worst, where) | model_agreement | 1 MOhm ramp, transistors |
+| corner | trimmed_error (worst, where) | model_agreement | 1 MOhm ramp, macro |
 |---|---|---|---|
-| tt | 0.29% | 0.030% | 10.56 us |
-| ss_cold | 0.45% | 0.011% | 11.83 us |
-| ff_hot | 0.50% | 0.028% | 9.37 us |
+| tt | 0.30%, 100.3 kOhm | 0.016% | 10.56 us |
+| ss_cold | 0.49%, 100.7 kOhm | 0.005% | 11.83 us |
+| ff_hot | 0.42%, 107.0 kOhm | 0.021% | 9.36 us |
 
 Held out (`make heldout`, resistances that neither the trim nor the agreement uses,
-bench-timed ramps on the extracted core against the model at the corner's own
+bench-timed ramps on the extracted macro against the model at the corner's own
 temperature and supply, run on this commit's circuits):
 
 | corner | 330 kOhm, transistors / model | 4.7 MOhm, transistors / model |
 |---|---|---|
-| ss_cold | 3.9107 / 3.9101 us (0.015%) | 55.553 / 55.546 us (0.013%) |
-| ff_hot | 3.0954 / 3.0934 us (0.064%) | 43.994 / 43.983 us (0.026%) |
+| ss_cold | 3.9104 / 3.9095 us (0.022%) | 55.549 / 55.547 us (0.004%) |
+| ff_hot | 3.0955 / 3.0930 us (0.080%) | 43.993 / 43.984 us (0.021%) |
 
 The `logic` bench (`benches/logic/`, `scripts/logic.tcl`) runs the controller around
 the model: eight resistances from 100 kOhm to 20 MOhm against counts expected from the
@@ -186,34 +228,39 @@ comparator's pair common-centroid with dummies, each block in its own guard ring
 
 `make crossings` runs each block's shortest benches at the three corners and at the
 crossings of the specification's ranges (`corners/crossings.toml`, one corner a worker,
-on the schematics, each block biased by `felt_bias`), and then every device's model bin
-with ngspice's parameter check on (`scripts/modelcheck.tcl`, which fails on a Fatal
-line). `make opcheck` runs the saturation-margin benches and the model check alone.
-The crossings, all at 1.62 V: ff_hot_low (ff, 105 C, passives low), ss_hot (ss, 105 C,
+each block biased by `felt_bias`), and then every device's model bin with ngspice's
+parameter check on (`scripts/modelcheck.tcl`, which fails on a Fatal line). The benches
+that probe devices inside a block (bias_start, buf_loop, ota_op, cmp_op) run on the
+schematics, where the devices keep their names; the others run on the drawn blocks'
+extractions (felt_cint, which is drawn only inside the core, on its schematic).
+`make opcheck` runs the saturation-margin benches and the model check alone. The
+crossings, all at 1.62 V: ff_hot_low (ff, 105 C, passives low), ss_hot (ss, 105 C,
 passives high), ss_lowrc_cold and ss_lowrc_hot (ss transistors, low passives, -40 and
 105 C), ff_highrc_cold and ff_highrc_hot (ff transistors, high passives, -40 and
-105 C). Last run on this commit's circuits; the model check passed at all nine.
+105 C), and ff_lowrc_cold and tt_lowrc_cold (ff and tt, low passives, -40 C). Last run
+on this commit's circuits, in 5 minutes on 8 cores; the model check passed at all
+eleven.
 
-| block row (bench.figure) | limit | worst of nine, where | misses |
+| block row (bench.figure) | limit | worst of eleven, where | misses |
 |---|---|---|---|
-| block_bias_start (bias_start.start_ratio) | 0.95 to 1.05 | 0.9999, ff_hot | none |
+| block_bias_start (bias_start.start_ratio) | 0.95 to 1.05 | 1.0002, ff_highrc_hot | none |
 | block_ladder_ratio (ladder.ratio_err_ppm) | 100 ppm | under 0.001 ppm | none |
 | block_buffer_pm (buf_loop.pm_deg) | 55 deg min | 76.8 deg, ss_lowrc_cold | none |
-| block_buffer_saturation (buf_loop.sat_min_mv) | 0 mV min | 47.8 mV, ff_hot | none |
-| block_ota_gain (ota_ol.a0_db) | 80 dB min | 76.0 dB, ff_hot_low | ff_hot_low 76.0, ff_highrc_hot 77.5, ss_lowrc_hot 78.2, ss_hot 79.1 |
-| block_ota_pm (ota_loop.pm_deg) | 55 deg min | 67.0 deg, ff_hot | none |
-| block_ota_reset_pm (ota_loop.pm_reset_deg) | 45 deg min | 58.2 deg, ff_hot | none |
+| block_buffer_saturation (buf_loop.sat_min_mv) | 0 mV min | 47.7 mV, ff_hot | none |
+| block_ota_gain (ota_ol.a0_db) | 80 dB min | 76.1 dB, ff_hot_low | ff_hot_low 76.1, ff_highrc_hot 77.6, ss_lowrc_hot 78.3, ss_hot 79.2 |
+| block_ota_pm (ota_loop.pm_deg) | 55 deg min | 59.1 deg, ff_highrc_hot | none |
+| block_ota_reset_pm (ota_loop.pm_reset_deg) | 45 deg min | 54.5 deg, ff_hot | none |
 | block_ota_saturation (ota_op.sat_min_mv) | 0 mV min | 36.0 mV (M6), ss_lowrc_hot | none |
-| block_switch_leakage (rst_leak.ileak_pa) | 50 pA | 7.95 pA, 105 C crossings | none |
-| block_switch_ron (rst_leak.ron_ohm) | 1 to 2 kOhm | 1051 to 1936 Ohm | none |
-| block_release_phase_gap (rst_delay.phase_gap_ns) | 4 ns | 3.71 ns, ss_lowrc_cold | none |
+| block_switch_leakage (rst_leak.ileak_pa) | 50 pA | 2.62 pA, ss_lowrc_hot | none |
+| block_switch_ron (rst_leak.ron_ohm) | 1 to 2 kOhm | 1024 to 1959 Ohm | none |
+| block_release_phase_gap (rst_delay.phase_gap_ns) | 4 ns | 3.64 ns, ff_lowrc_cold | none |
 | block_cint (cint.cint_pf) | 8.5 to 11.5 pF | 8.81 and 11.27 pF | none |
-| block_comparator_hysteresis_min (cmp_dc.hyst_min_mv) | 2 mV min | 2.28 mV, ss_cold | none |
-| block_comparator_hysteresis_max (cmp_dc.hyst_max_mv) | 5 mV | 5.51 mV, ff_hot | ff_hot 5.51, ff_hot_low 5.51, ff_highrc_hot 5.51 |
-| block_comparator_delay_match (cmp_delay.ddly_ns) | 2 ns | 0.77 ns, ff_hot | none |
-| block_comparator_recovery (cmp_delay.rec_ns) | 200 ns | 24.7 ns, ss_cold | none |
-| block_comparator_saturation (cmp_op.sat_min_mv) | 0 mV min | 61.3 mV, ff_highrc_hot | none |
-| block_refsel_settle (refsel.y_settle_rise_ns) | 100 ns | 7.6 ns, ss_hot | none |
+| block_comparator_hysteresis_min (cmp_dc.hyst_min_mv) | 2 mV min | 2.47 mV, ss_cold | none |
+| block_comparator_hysteresis_max (cmp_dc.hyst_max_mv) | 5 mV | 5.61 mV, ff_hot | ff_hot 5.61, ff_hot_low 5.58, ff_highrc_hot 5.58 |
+| block_comparator_delay_match (cmp_delay.ddly_ns) | 2 ns | 1.12 ns, ff_hot | none |
+| block_comparator_recovery (cmp_delay.rec_ns) | 200 ns | 44.0 ns, ss_lowrc_cold | none |
+| block_comparator_saturation (cmp_op.sat_min_mv) | 0 mV min | 61.4 mV, ff_highrc_hot | none |
+| block_refsel_settle (refsel.y_settle_rise_ns) | 100 ns | 7.6 ns, ss_lowrc_hot | none |
 
 Two block rows miss, and both are listed rather than mended:
 
@@ -221,62 +268,72 @@ Two block rows miss, and both are listed rather than mended:
   80 dB of its plan. Over a ramp OUT moves 0.5 V, so the summing node moves by 0.5 V
   over the gain, 80 uV at 76 dB: the sensor's 0.5 V changes by 0.016% across the ramp,
   and most of that is a gain term that the trim takes. The budget books 0.10% for it.
-- The comparator's hysteresis reaches 5.5 mV at ff and 105 C against the plan's 2 to
-  5 mV. It spans 2.28 to 5.51 mV over the nine corners, 2.4 to 1, so a smaller
-  hysteresis current would only just fit both ends. Both counted crossings are rising
-  trips, so the hysteresis cancels in the window; the plan's upper bound was set for
-  the comparator's delay, which stays within 0.8 ns between its thresholds.
+- The comparator's hysteresis reaches 5.6 mV at ff and 105 C on the drawn comparator
+  against the plan's 2 to 5 mV. It spans 2.47 to 5.61 mV over the eleven corners, so a
+  smaller hysteresis current would only just fit both ends. Both counted crossings are
+  rising trips, so the hysteresis cancels in the window; the plan's upper bound was set
+  for the comparator's delay, which stays within 1.2 ns between its thresholds.
 
 The first run of the crossings found the reset switch's lvt pfet leaking 151 pA at
 ff_hot_low, an OTA loop bench that found a false operating point at ss_lowrc_cold, and
 a start-up device in a model bin with a negative Pclm; all three are mended
-(`doc/failures.md`). The OTA loop, gain and margin benches, which had run on an ideal
-1 uA bias, now run on `felt_bias`.
+(`doc/failures.md`). The OTA loop, gain and margin benches run on `felt_bias`.
 
 ### Release taps
 
 The eight release phases are the rising or falling clock edge, then 0 to 3 taps of
-`felt_rst`'s RC delay. Taps are sized for 2.5 ns at tt (`rst_delay` block bench, this
-commit's schematic):
+`felt_rst`'s RC delay. The taps' resistors are sized on the drawn switch cell, whose
+tap wiring makes each tap about a quarter longer than the schematic's (`rst_delay`
+block bench on the extracted `felt_rst`, this commit, and design review W2):
 
 | corner | tap | widest phase gap |
 |---|---|---|
-| tt | 2.45 ns | 2.65 ns |
-| ss_cold | 2.50 ns | 2.58 ns |
-| ff_hot | 2.34 ns | 2.98 ns |
-| ff_hot_low | 2.29 ns | 3.12 ns |
-| ss_hot | 3.05 ns | 3.16 ns |
-| ss_lowrc_cold | 2.10 ns | 3.71 ns |
-| ss_lowrc_hot | 2.50 ns | 2.59 ns |
-| ff_highrc_cold | 2.27 ns | 3.20 ns |
-| ff_highrc_hot | 2.86 ns | 2.95 ns |
+| tt | 2.67 ns | 2.76 ns |
+| ss_cold | 3.01 ns | 3.11 ns |
+| ff_hot | 2.45 ns | 2.64 ns |
+| ff_hot_low | 2.49 ns | 2.59 ns |
+| ss_hot | 3.45 ns | 3.58 ns |
+| ss_lowrc_cold | 2.60 ns | 2.67 ns |
+| ss_lowrc_hot | 2.90 ns | 3.00 ns |
+| ff_highrc_cold | 2.54 ns | 2.65 ns |
+| ff_highrc_hot | 3.04 ns | 3.17 ns |
+| ff_lowrc_cold | 2.12 ns | 3.64 ns |
+| tt_lowrc_cold | 2.31 ns | 3.08 ns |
 
-Four taps span 8.4 to 12.2 ns rather than exactly half a clock period: the taps follow
+Four taps span 6.4 to 10.3 ns rather than exactly half a clock period: the taps follow
 the poly resistor's and the inverters' spread. What the budget needs (design review R1)
-is the widest gap between neighbouring phases, at most 4 ns, and it stays at or under
-3.71 ns at every corner.
+is the widest gap between neighbouring phases, at most 4 ns. At the shortest taps
+(ff, low passives, cold) the widest gap is the one across the clock edge, at the
+longest (ss, high passives, hot) a tap itself, and both stay under 3.7 ns.
 
 ### Integrator lag
 
 The OTA's finite bandwidth holds the summing node below VG during a ramp, which makes
 every ramp longer by a fixed time offset of about 1/(2 pi GBW). The trim removes it at
-27 C and 1.8 V; what stays is its drift within a process. `ota_ramp` block bench at
-100 kOhm (schematic, biased by `felt_bias`), in ns:
+27 C and 1.8 V; what stays is its drift within a process. The model bench's core deck
+measures it on the extracted core at 100 kOhm (CI run above), in ns:
 
 | process | 27 C, 1.8 V | -40 C, 1.62 V | -40 C, 1.98 V | 105 C, 1.62 V | 105 C, 1.98 V | spread |
 |---|---|---|---|---|---|---|
-| tt | 7.62 | 8.25 | 7.54 | 7.72 | 7.41 | 0.84 |
-| ss (passives high) | 8.37 | 9.48 | 8.47 | 8.28 | 7.89 | 1.59 |
-| ff (passives low) | 6.89 | 7.16 | 6.65 | 7.27 | 7.05 | 0.62 |
+| tt | 7.67 | 8.71 | 7.90 | 7.37 | 7.00 | 1.71 |
+| ss (passives high) | 9.68 | 11.43 | 10.15 | 9.19 | 8.68 | 2.75 |
+| ff (passives low) | 5.95 | 6.55 | 6.04 | 5.78 | 5.52 | 1.04 |
 
-The largest spread, 1.6 ns, is under the 2 ns (0.2% of a 100 kOhm reading) that the
-budget allows, so the OTA is unchanged.
+The `ota_ramp` block bench on the schematic had given a spread of 1.6 ns at ss
+(design review V5). On the extracted core the spread at ss is 2.75 ns, over the 2 ns
+(0.2% of a 100 kOhm reading) that the budget gives it. It is listed here, not mended:
+the model takes the extracted lag at every condition, and the trimmed error at ss_cold
+is 0.49% with it, so the other terms sit well under their share of the 1.5%.
 
 ## Mismatch
 
-`make mismatch` runs thirty fixed-seed mismatch samples at tt (signoff's seeds), on
-the extracted core, of the rows below, and of the block benches that give the input
-offsets the model takes.
+`make mismatch` runs thirty fixed-seed mismatch samples at tt (signoff's seeds) of the
+rows below, and of the block benches that give the input offsets the model takes (on
+their schematics). The figures below are from its last run, on the extracted core with
+the bias, ladder and buffer as schematics and the release taps of 24 um, before the
+rest of the macro was drawn; the rows were not rerun on the macro. The three offsets
+were rerun on this commit's schematics. The six samples of CI's
+mismatch rows on the macro give 0.045% for the ripple and 0.0028% for the supply.
 
 | row or figure | limit | worst sample | mean | sigma |
 |---|---|---|---|---|
@@ -286,10 +343,10 @@ offsets the model takes.
 | ripple_detuned (own) | 0.5% (stretch 0.1%) | 0.058% | | 0.012% |
 | integrator_pm | 55 deg min | 61.4 deg | 65.9 deg | 2.1 deg |
 | integrator_reset_pm (own) | 45 deg min | 59.5 deg | 60.3 deg | 0.28 deg |
-| OTA input offset (ota_op.vos_mv, schematic) | | -2.40 and +2.63 mV | | 1.32 mV |
-| buffer input offset (buf_loop.vos_mv, schematic, magnitude) | | 3.12 mV | | 0.83 mV |
-| comparator offset at 0.75 V (cmp_dc.offset_lo_mv, schematic) | | -5.6 and +9.2 mV | | 4.3 mV |
-| comparator offset at 1.25 V less that at 0.75 V (cmp_dc.doffset_mv) | | 10.4 mV | | 2.6 mV |
+| OTA input offset (ota_op.vos_mv, schematic, this commit) | | -4.38 and +3.33 mV | | 1.47 mV |
+| buffer input offset (buf_loop.vos_mv, schematic, this commit, magnitude) | | 2.77 mV | | 0.68 mV |
+| comparator offset at 0.75 V (cmp_dc.offset_lo_mv, schematic, this commit) | | -5.6 and +9.2 mV | | 4.3 mV |
+| comparator offset at 1.25 V less that at 0.75 V (cmp_dc.doffset_mv, this commit) | | 10.4 mV | | 2.6 mV |
 
 Every sample meets its row, and all thirty ripple samples, 10 MHz and detuned, stay
 under the 0.1% stretch. In an earlier run one sample (sample 2) of the stability
@@ -312,12 +369,20 @@ count, its trimmed value and its error, and takes about 3 minutes. On this commi
 tt it printed:
 
 ```
-DEMO_OUTPUT
+reading      sensor, kOhm  ramps    count    trimmed, kOhm     error
+trim_100k             100      8      425              100    0.000%
+trim_10meg          10000      1     5275            10000    0.000%
+sensor               1000      2     1056           1000.3    0.030%
+trim: 527.462 counts a MOhm a ramp, 0.3788 counts offset
 ```
 
 `make test` builds the netlists, the controller and every layout, runs the project's
 own tests and `signoff run` on each configuration in `signoff/`, and ends in a line
-`N passed, N failed`. CI_TIME_TEXT
+`N passed, N failed`. On a clean clone with an empty HOME,
+`.ci/run` took 16 minutes on 8 cores (968 s for the tests, of which `felt.toml`'s rows
+679 s and its three faults 227 s), with 12 passed and 0 failed. Most of that is the
+span bench at tt: the whole circuit over 256 us with the controller co-simulated at a
+1 ns step.
 
 Longer runs, outside CI, whose results are recorded above: `make crossings`,
 `make opcheck`, `make mismatch`, `make halfswitch` (the reset switch at half width,

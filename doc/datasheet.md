@@ -6,8 +6,8 @@ resistor ladder, 0.5 V apart. The ramp time is ideally R times 10 pF, 10 us at
 1 MOhm, and a synchronous controller counts it in 50 MHz clocks, summed over 1 to 64
 ramps. The sensor's bias and both thresholds come from the same reference, so the
 reading does not follow the analog supply. It reads 100 kOhm to 20 MOhm, and after a
-two-point trim at 27 C and 1.8 V it stays within 0.5% of reading from -40 to 105 C
-and 1.62 to 1.98 V at every process corner (model).
+two-point trim at 27 C and 1.8 V it stays within 0.5% of reading (0.49% at worst) from
+-40 to 105 C and 1.62 to 1.98 V at every process corner (model, on the drawn blocks).
 
 ```
  VREF --[felt_ladder]--VSTOP, VSTART, VG, VSR
@@ -17,6 +17,8 @@ and 1.62 to 1.98 V at every process corner (model).
 ```
 
 ## Pins
+
+Every pin of the drawn macro is on its bottom edge; the README gives their places.
 
 | pin | direction | level | function |
 |---|---|---|---|
@@ -36,7 +38,7 @@ and `cmp` as inputs and `rst`, `sel`, `dly[1:0]`, `count[23:0]`, `done`, `busy`,
 reading with no crossing or a window over 2^16 clocks; `err_short` one whose window is
 under 32 clocks, whose comparator stays high, or whose integrator cannot be reset.
 A shorted and then an open sensor, read by the whole circuit on the extracted core at
-ss_cold and ff_hot (`make sensorfault`), set `err_short` and then `err_open`, and no
+ss_cold and ff_hot (`make sensorfault`, last run before the rest of the macro was drawn), set `err_short` and then `err_open`, and no
 wrong flag.
 
 ## Operating conditions
@@ -54,39 +56,52 @@ wrong flag.
 ## Performance
 
 Worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
-(ff, 1.98 V, 105 C, passives low), from the last `signoff run signoff/felt.toml`
-(clean clone, verdict `SIGNOFF PASS`).
+(ff, 1.98 V, 105 C, passives low), from `signoff run signoff/felt.toml` in `.ci/run`
+on a clean clone of commit 2ca384e (verdict `SIGNOFF PASS`, as for every configuration).
+"Macro" is the flat extraction of the drawn macro, "drawn parts" the drawn core,
+bias, ladder and buffer each extracted alone; extraction is capacitance only.
 
 | row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| untrimmed 1 MOhm ramp | 8 to 12 us | 11.82 us | ss_cold | 0.18 us | extracted core |
-| ripple shift, 50 mV at 10 MHz | 0.5% | 0.046% | ss_cold | 0.454% | extracted core |
-| ripple shift, stretch | 0.1% | 0.046% | ss_cold | 0.054% | extracted core |
-| ripple shift, 6 mismatch samples | 0.5% | 0.078% | tt | 0.422% | extracted core |
-| ripple shift, 9.95 and 10.05 MHz | 0.5% | 0.060% | ff_hot | 0.440% | extracted core |
-| the same, stretch | 0.1% | 0.060% | ff_hot | 0.040% | extracted core |
-| supply shift, 1.62 to 1.98 V | 0.5% | 0.012% | tt | 0.488% | extracted core |
-| supply shift, 6 mismatch samples | 0.5% | 0.014% | tt | 0.486% | extracted core |
-| integrator phase margin | 55 deg | 61.4 deg | ff_hot | 6.4 deg | extracted core |
-| integrator phase margin in reset | 45 deg | 54.6 deg | ff_hot | 9.6 deg | extracted core |
-| buffer phase margin | 55 deg | 78.3 deg | ff_hot | 23.3 deg | extracted core |
-| bias start-up, current ratio | 0.95 to 1.05 | 0.99995 | ss_cold | 0.05 | extracted core |
-| VDDA held at 0 V under a live reference | 0.1 V | 0.0 V | every corner | 0.1 V | extracted core |
-| summing-node leakage, 105 C | 200 pA | 2.6 pA | ss_cold | 197 pA | extracted core |
+| untrimmed 1 MOhm ramp | 8 to 12 us | 11.83 us | ss_cold | 0.17 us | macro |
+| ripple shift, 50 mV at 10 MHz | 0.5% | 0.041% | tt | 0.459% | macro |
+| ripple shift, stretch | 0.1% | 0.041% | tt | 0.059% | macro |
+| ripple shift, 6 mismatch samples | 0.5% | 0.045% | tt | 0.455% | macro |
+| ripple shift, 9.95 and 10.05 MHz | 0.5% | 0.078% | ff_hot | 0.422% | macro |
+| the same, stretch | 0.1% | 0.078% | ff_hot | 0.022% | macro |
+| supply shift, 1.62 to 1.98 V | 0.5% | 0.0076% | tt | 0.49% | macro |
+| supply shift, 6 mismatch samples | 0.5% | 0.0028% | tt | 0.497% | macro |
+| integrator phase margin | 55 deg | 60.4 deg | ff_hot | 5.4 deg | drawn parts |
+| integrator phase margin in reset | 45 deg | 54.6 deg | ff_hot | 9.6 deg | drawn parts |
+| buffer phase margin | 55 deg | 78.7 deg | ff_hot | 23.7 deg | drawn parts |
+| the buffer alone, 20 MOhm (`felt_buf.toml`) | 55 deg | 76.7 deg | ff_hot | 21.7 deg | extracted buffer |
+| bias start-up, current ratio | 0.95 to 1.05 | 1.0003 | ss_cold | 0.05 | drawn parts |
+| the bias alone (`felt_bias.toml`) | 0.95 to 1.05 | 0.99985 | tt | 0.05 | extracted bias |
+| VDDA held at 0 V under a live reference | 0.1 V | 0.0 V | every corner | 0.1 V | drawn parts |
+| summing-node leakage, 105 C | 200 pA | 2.6 pA | ss_cold | 197 pA | drawn parts |
 | the same, the core alone (`felt_core.toml`) | 50 pA | 2.6 pA | ss_cold | 47 pA | extracted core |
-| trimmed error, 32 ramps | 1.5% | 0.50% | ff_hot | 1.0% | model |
-| model against transistors, 1 MOhm | 1% | 0.030% | tt | 0.97% | model, extracted core |
-| supply current, 100 kOhm sensor | 150 uA | 89.9 uA | tt | 60 uA | extracted core |
-| untrimmed count error, 100 kOhm and 20 MOhm | 10% | 6.25% | tt | 3.75% | extracted core |
-| count against analog windows | 0.4% | 0.19% | ss_cold | 0.21% | extracted core |
-| releases while the comparator is still high | 0 | 0 | every corner | | extracted core |
+| sensor bias in reset against 10/25 of VREF (`felt_macro.toml`) | 5 mV | 1.74 mV | ff_hot | 3.26 mV | macro |
+| ladder segments' ratio error (`felt_ladder.toml`) | 100 ppm | under 0.001 ppm | | | extracted ladder, no resistance |
+| trimmed error, 32 ramps | 1.5% | 0.49% | ss_cold | 1.01% | model |
+| model against transistors, 1 MOhm | 1% | 0.021% | ff_hot | 0.98% | model, macro |
+| widest release-phase gap | 4 ns | 3.64 ns | ff_hot | 0.36 ns | model's block decks, drawn switch |
+| supply current, 100 kOhm sensor | 150 uA | 89.8 uA | tt | 60 uA | macro |
+| untrimmed count error, 100 kOhm and 20 MOhm | 10% | 6.25% | tt | 3.75% | macro |
+| count against analog windows | 0.4% | 0.16% | ff_hot | 0.24% | macro |
+| releases while the comparator is still high | 0 | 0 | every corner | | macro |
 | controller bench, failed checks | 0 | 0 of 1276 | | | RTL and model |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
 | controller, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.63 ns, 0.16 ns | slow and fast | 2.63 ns, 0.16 ns | routed controller |
 
+The extracted Cint is 10.55 pF at tt (11.82 pF at ss_cold, 9.35 pF at ff_hot). Magic's
+sky130A rules count 27.8 fF between each MIM unit's plates that the top plate shields
+in silicon (`make mimcheck`), 0.444 pF over Cint, so the physical estimate is 10.10 pF
+and a 1 MOhm ramp of 10.11 us at tt (11.37 pF and 11.38 us at ss_cold, 8.91 pF and
+8.92 us at ff_hot). The untrimmed count errors above carry that 4.4%; the trim takes it.
+
 ## Curves
 
-All curves are from the run above (`make plots`, `scripts/plots.tcl`, gnuplot).
+All curves are from the CI run above (`make plots` in that clone, `scripts/plots.tcl`, gnuplot).
 
 ![trimmed error](plots/trimmed_error.png)
 
@@ -100,30 +115,33 @@ Count of 32 ramps against R at tt (model).
 ![ripple](plots/ripple_phase.png)
 
 1 MOhm ramp shift against the phase of a 50 mV, 10 MHz square ripple on VDDA
-(extracted core).
+(macro).
 
 ![loop gain](plots/loop_gain.png)
 
 Loop gains at tt by Tian's probe at the INN joints: the integrator at 100 kOhm with
-OUT at 0.75 V, and the buffer at 100 kOhm (extracted core).
+OUT at 0.75 V, and the buffer at 100 kOhm (drawn parts).
 
 ![start-up](plots/startup.png)
 
-Bias unit current while VDDA rises from 0 V in 1 us (the bias is a schematic).
+Bias unit current while VDDA rises from 0 V in 1 us (drawn parts).
 
 ![leakage](plots/leakage.png)
 
-Summing-node leakage with the switch open against temperature at tt (extracted core,
+Summing-node leakage with the switch open against temperature at tt (drawn parts,
 `make plots` sweep).
 
-![layout](plots/felt_core_layout.png)
+![layout](plots/felt_layout.png)
 
-The core, 242 x 129 um (`make layout-png`).
+The macro, 525 x 158 um, 83,071 um2, every pin on the bottom edge (`make layout-png`,
+from the layout of this commit).
 
 ## Noise
 
-This is an estimate from `.noise` at tt (`make noise`, `benches/noise.sp`, on the
-schematics of `felt_bias`, `felt_ota`, `felt_cint`, `felt_rst` and `felt_cmp`).
+This is an estimate from `.noise` at tt (`make noise`, `benches/noise.sp`, run on this
+commit on the extracted `felt_bias`, `felt_ota`, `felt_rst` and `felt_cmp` and the
+schematic of `felt_cint`; poly resistors and devices make noise there, the extracted
+wiring capacitors do not).
 ngspice has no periodic noise analysis, so each block is taken at one operating point:
 the integrator with OUT held at 1.0 V between the thresholds and the switch open, and
 the comparator just below its trip at VSTART. OUT's noise is integrated from half a
@@ -132,11 +150,11 @@ figure is referred to a crossing by the ramp's slope.
 
 | sensor | OUT noise, rms | jitter of one crossing | of the window |
 |---|---|---|---|
-| 100 kOhm | 230 uV | 0.46 ns | 0.046% |
-| 1 MOhm | 236 uV | 4.7 ns | 0.047% |
-| 20 MOhm | 238 uV | 95 ns | 0.048% |
+| 100 kOhm | 231 uV | 0.46 ns | 0.046% |
+| 1 MOhm | 237 uV | 4.7 ns | 0.047% |
+| 20 MOhm | 239 uV | 96 ns | 0.048% |
 
-OUT's noise hardly changes with the sensor (230 to 238 uV), so the sensor's own noise
+OUT's noise hardly changes with the sensor (231 to 239 uV), so the sensor's own noise
 adds little above half a window's inverse and the rest comes from the integrator's
 devices; no breakdown by device was run. The comparator's input noise is 123 uV rms from 50 kHz to 20 MHz, 2.5 ns a
 crossing at 1 MOhm. With the two crossings of a window uncorrelated, one 1 MOhm ramp
