@@ -25,16 +25,6 @@ set bias_h 25.3
 set buf_w 101.3
 set buf_h 48.03
 
-proc cut {from to x y} {
-    via $from $to [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-proc hwire {layer x1 x2 y w} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
-}
-proc vwire {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
-}
-
 # FLOORPLAN
 # Pins along the bottom edge, then the VSS and VDDA rings, a channel of met3 tracks,
 # and one row of parts with their pins facing the channel: ladder, bias, buffer (turned

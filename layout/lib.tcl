@@ -98,3 +98,16 @@ proc tapline {kind x1 x2 y} {
     rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.16}] [expr {$x2 - 0.1}] [expr {$y + 0.16}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
+
+# A cut between two metals on a 0.5 um square centred on (x, y)
+proc cut {from to x y} {
+    via $from $to [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# A wire of width w along x or y between two centre points
+proc hwire {layer x1 x2 y w} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
+}
+proc vwire {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
+}

@@ -1,6 +1,7 @@
 # Reads 100 kOhm and 10 MOhm on transistors at the typical corner, fits the two-point
 # trim count = a R + b (a ramp), and reads the sensor given; the three runs side by side.
 # Usage: tclsh scripts/demo.tcl [OHMS], for instance 4.7meg (default 1meg)
+source [file join [file dirname [info script]] model.tcl]
 
 proc ohms {text} {
     set scale {meg 1e6 k 1e3 "" 1}
@@ -46,17 +47,6 @@ proc finish {name channel} {
     return $count
 }
 
-# Trim through two readings {OHMS COUNT_A_RAMP}: {a b}, count = a R + b
-proc trim {low high} {
-    lassign $low r1 c1
-    lassign $high r2 c2
-    set a [expr {double($c2 - $c1) / ($r2 - $r1)}]
-    if {$a <= 0} {
-        error "demo: the count does not rise with R"
-    }
-    return [list $a [expr {$c1 - $a * $r1}]]
-}
-
 proc main {argv} {
     set sensor [ohms [expr {[llength $argv] ? [lindex $argv 0] : "1meg"}]]
     set readings [list trim_100k 100e3 trim_10meg 10e6 sensor $sensor]
@@ -64,31 +54,31 @@ proc main {argv} {
     set channels {}
     foreach {name value} $readings {
         dict set channels $name [start $name $value [ramps_for $value]]
-}
-set failure ""
-foreach {name value} $readings {
-    if {[catch {dict set counts $name [finish $name [dict get $channels $name]]} message] && $failure eq ""} {
-        set failure $message
     }
-}
-if {$failure ne ""} {
-    error $failure
-}
+    set failure ""
+    foreach {name value} $readings {
+        if {[catch {dict set counts $name [finish $name [dict get $channels $name]]} message] && $failure eq ""} {
+            set failure $message
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
 
-# Trim on the counts a ramp
-foreach {name value} $readings {
-    dict set per_ramp $name [expr {double([dict get $counts $name]) / [ramps_for $value]}]
-}
-lassign [trim [list 100e3 [dict get $per_ramp trim_100k]] [list 10e6 [dict get $per_ramp trim_10meg]]] a b
+    # Trim on the counts a ramp
+    foreach {name value} $readings {
+        dict set per_ramp $name [expr {double([dict get $counts $name]) / [ramps_for $value]}]
+    }
+    lassign [model::trim 100e3 [dict get $per_ramp trim_100k] 10e6 [dict get $per_ramp trim_10meg]] a b
 
-puts [format "%-10s %14s %6s %8s %16s %9s" reading "sensor, kOhm" ramps count "trimmed, kOhm" error]
-foreach {name value} $readings {
-    set read [expr {([dict get $per_ramp $name] - $b) / $a}]
-    puts [format "%-10s %14.6g %6d %8d %16.6g %8.3f%%" $name [expr {$value / 1e3}] [ramps_for $value] \
-              [dict get $counts $name] [expr {$read / 1e3}] [expr {($read - $value) / $value * 100}]]
-}
-puts [format "trim: %.6g counts a MOhm a ramp, %.4g counts offset" [expr {$a * 1e6}] $b]
-puts "on transistors at tt (1.8 V, 27 C) with the controller in Icarus; runs in build/demo"
+    puts [format "%-10s %14s %6s %8s %16s %9s" reading "sensor, kOhm" ramps count "trimmed, kOhm" error]
+    foreach {name value} $readings {
+        set read [expr {([dict get $per_ramp $name] - $b) / $a}]
+        puts [format "%-10s %14.6g %6d %8d %16.6g %8.3f%%" $name [expr {$value / 1e3}] [ramps_for $value] \
+                  [dict get $counts $name] [expr {$read / 1e3}] [expr {($read - $value) / $value * 100}]]
+    }
+    puts [format "trim: %.6g counts a MOhm a ramp, %.4g counts offset" [expr {$a * 1e6}] $b]
+    puts "on transistors at tt (1.8 V, 27 C) with the controller in Icarus; runs in build/demo"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -15,17 +15,17 @@ test ohms-garbled "a resistance with no number fails" -body {
 } -result 1
 
 test trim-known "slope and offset through two readings" -body {
-    set a [trim {100e3 53.0} {10e6 5300.0}]
+    set a [model::trim 100e3 53.0 10e6 5300.0]
     list [format %.4g [expr {[lindex $a 0] * 1e6}]] [format %.3f [lindex $a 1]]
 } -result {530 0.000}
 
 test trim-offset "an offset of 2 counts a ramp is kept apart from the slope" -body {
-    lassign [trim {100e3 52.0} {10e6 5002.0}] a b
+    lassign [model::trim 100e3 52.0 10e6 5002.0] a b
     list [format %.4g [expr {$a * 1e6}]] [format %.3f $b]
 } -result {500 2.000}
 
 test trim-falling "counts that fall with R fail" -body {
-    catch {trim {100e3 5300.0} {10e6 53.0}}
+    catch {model::trim 100e3 5300.0 10e6 53.0}
 } -result 1
 
 test ramps-span "eight ramps at 100 kOhm, two at 1 MOhm, one at 10 MOhm" -body {
