@@ -1,9 +1,10 @@
-CELLS    := felt_bias felt_ladder felt_buf felt_ota felt_rst felt_cint felt_refsel felt_cmp
+CELLS    := felt_bias felt_ladder felt_buf felt_ota felt_rst felt_cint felt_refsel felt_cmp felt_mux felt_park
 CORE_CELLS := felt_ota felt_rst felt_cint felt_refsel felt_cmp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/felt_ctrl.sv
+SCAN_RTL := rtl/felt_scan.sv $(RTL)
 RESULTS  := build/test/results
 
 .PHONY: all netlist rtl layout lef mimcheck layout-png plots noise demo crossings opcheck mismatch heldout sensorfault halfswitch test own-tests signoff-run clean
@@ -26,7 +27,7 @@ LEAVES_DRAWN := felt_bias felt_ladder felt_buf
 # The core's leaves written alone too, for the model bench's block decks
 CORE_DRAWN := felt_ota felt_rst felt_cmp
 
-layout: build/layout/felt.gds build/netlist/felt.spice build/netlist/felt_core.spice $(CORE_DRAWN:%=build/layout/%.gds)
+layout: build/layout/felt.gds build/netlist/felt.spice build/netlist/felt4.spice build/netlist/felt_core.spice $(CORE_DRAWN:%=build/layout/%.gds)
 
 # The macro: the drawn core and leaves placed and wired by layout/felt.tcl
 build/layout/felt.gds: layout/felt.tcl build/layout/felt_core.gds $(LEAVES_DRAWN:%=build/layout/%.gds)
@@ -86,20 +87,33 @@ build/netlist/felt_core.spice: spice/felt_core.spice $(NETLISTS)
 	cat spice/felt_core.spice $(CORE_CELLS:%=build/netlist/%.spice) >$@
 
 # The macro's schematic, whole, for its own configuration
-build/netlist/felt.spice: spice/felt.spice spice/felt_core.spice $(NETLISTS)
+FELT_NETLISTS := $(filter-out build/netlist/felt_mux.spice build/netlist/felt_park.spice,$(NETLISTS))
+
+build/netlist/felt.spice: spice/felt.spice spice/felt_core.spice $(FELT_NETLISTS)
 	grep -v '^\.include' spice/felt.spice >$@
+	cat spice/felt_core.spice $(FELT_NETLISTS) >>$@
+
+# felt4's schematic, whole
+build/netlist/felt4.spice: spice/felt4.spice spice/felt_core.spice $(NETLISTS)
+	grep -v '^\.include' spice/felt4.spice >$@
 	cat spice/felt_core.spice $(NETLISTS) >>$@
 
 # CONTROLLER
-rtl: build/cosim/felt_ctrl.vvp build/rtl/lint.ok
+rtl: build/cosim/felt_ctrl.vvp build/cosim/felt_scan.vvp build/rtl/lint.ok
 
-build/rtl/lint.ok: $(RTL)
+build/rtl/lint.ok: $(SCAN_RTL)
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall $(SCAN_RTL)
 	yosys -q -p "read_slang $(RTL); synth -top felt_ctrl" -l build/rtl/synth.log
+	yosys -q -p "read_slang $(SCAN_RTL); synth -top felt_scan" -l build/rtl/synth_scan.log
 	@touch $@
 
 build/cosim/felt_ctrl.vvp: benches/cosim/felt_ctrl_cosim.sv $(RTL)
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+build/cosim/felt_scan.vvp: benches/cosim/felt_scan_cosim.sv $(SCAN_RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
@@ -115,8 +129,8 @@ demo: all
 # specification's ranges (corners/crossings.toml), one corner a worker, then every
 # device's model bin with ngspice's parameter check on.
 CROSSINGS     := tt ss_cold ff_hot ff_hot_low ss_hot ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot ff_lowrc_cold tt_lowrc_cold
-BLOCK_BENCHES := bias_start ladder buf_loop ota_ol ota_loop ota_op rst_leak rst_delay cint cmp_dc cmp_delay cmp_op refsel
-MARGIN_BENCHES := ota_op buf_loop cmp_op
+BLOCK_BENCHES := bias_start ladder buf_loop ota_ol ota_loop ota_op rst_leak rst_delay cint cmp_dc cmp_delay cmp_op refsel mux park
+MARGIN_BENCHES := ota_op buf_loop cmp_op park
 
 crossings: all
 	rm -rf build/crossings
@@ -133,7 +147,7 @@ opcheck: all
 
 # Benches that probe devices inside a block run on its schematic, where the devices
 # keep their names; the others run on the drawn blocks' extractions.
-PROBE_BENCHES := bias_start buf_loop ota_op cmp_op
+PROBE_BENCHES := bias_start buf_loop ota_op cmp_op park
 
 build/crossings/%.log:
 	@mkdir -p build/crossings

@@ -1,13 +1,13 @@
 FELT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 SKY130_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = felt_ctrl
+export DESIGN_NAME = felt_scan
 export PLATFORM    = sky130hd
 export WORK_HOME   = $(FELT_ROOT)/build/flow
 
-export VERILOG_FILES      = $(FELT_ROOT)/rtl/felt_ctrl.sv
+export VERILOG_FILES      = $(FELT_ROOT)/rtl/felt_scan.sv $(FELT_ROOT)/rtl/felt_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FELT_ROOT)/flow/felt_ctrl.sdc
+export SDC_FILE           = $(FELT_ROOT)/flow/felt_scan.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # CORNERS

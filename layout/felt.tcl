@@ -22,7 +22,7 @@ set ladder_w 85.0
 set ladder_h 118.0
 set bias_w 59.13
 set bias_h 25.3
-set buf_w 101.3
+set buf_w 148.8
 set buf_h 48.03
 
 # FLOORPLAN

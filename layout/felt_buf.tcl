@@ -1,6 +1,6 @@
-# felt_buf: the two-stage sensor-drive buffer. First stage under the Miller capacitor on the
-# left, zero-nulling resistor in the middle, the 12 + 12 output devices at the right end.
-# Every pin on the top edge, on met2.
+# felt_buf: the two-stage sensor-drive buffer. First stage under the first Miller unit on the
+# left, zero-nulling resistor in the middle, the 12 + 12 output devices, then the second
+# Miller unit at the right end. Every pin on the top edge, on met2.
 
 # A kit MOS; returns its strips' x (xs), diffusion bottom and top (d0 d1) and gate overhang (po)
 proc buf_mos {model name x y w l nf pads} {
@@ -103,7 +103,7 @@ proc buf_ring {t x1 y1 x2 y2 {m 0}} {
 
 proc draw_felt_buf {} {
     load felt_buf
-    set W 101.3
+    set W 148.8
     set H 48.03
     set r0 0.125               ;# outer ring: its implant ends on the boundary
     set yd2 2.8                ;# D2 lane from the mirror to the resistor and output gates
@@ -121,13 +121,35 @@ proc draw_felt_buf {} {
     # OUTER RING (VSS)
     buf_ring p $r0 $r0 [expr {$W - $r0}] [expr {$H - $r0}] 1
 
-    # MIRROR: A B B A, W 3 L 6 fingers, sources shared
+    # MIRROR: A B B A, W 3 L 6 fingers, sources shared; drains S1 (outer) and S2 (middle)
     set dm [buf_mos nfet_01v8 XMN 5.0 1.2 3 6 4 top]
-    set yg [buf_gates $dm 0 3 top [expr {$xd1 - 0.15}] [expr {[buf_sx $dm 4] + 0.115}]]
-    foreach k {0 4} { rect m1 [expr {[buf_sx $dm $k] - 0.115}] [dict get $dm d1] [expr {[buf_sx $dm $k] + 0.115}] $yg }
+    set ys1 3.6
     foreach k {1 3} { buf_strip $dm $k [expr {$r0 + 0.25}] 1 }
+    foreach k {0 4} { buf_strip $dm $k $ys1 }
     buf_strip $dm 2 $yd2
-    buf_lane [expr {[buf_sx $dm 2] - 0.2}] [expr {$xg + 0.15}] $yd2
+
+    # CASCODES: MC1 and MC2, two W 3 L 1 fingers each, drains outside; gates (VBC) below
+    set c1 [buf_mos nfet_01v8 XMC1 33.0 0.9 3 1 2 bot]
+    set c2 [buf_mos nfet_01v8 XMC2 38.6 0.9 3 1 2 bot]
+    buf_gates $c1 0 1 bot
+    buf_gates $c2 0 1 bot
+    set yvb [expr {[dict get $c1 d0] - 0.16 - 0.115}]
+    rect m1 [expr {[buf_sx $c1 0] + 0.165}] [expr {$yvb - 0.115}] 51.15 [expr {$yvb + 0.115}]
+    buf_strip $c1 1 $ys1
+    buf_strip $c2 1 $yd2
+    foreach k {0 2} { buf_strip $c1 $k $ys1 1 }
+    foreach k {0 2} { buf_strip $c2 $k $yd2 1 }
+    cut12 [buf_sx $c2 2] $yd2
+    # D1: the cascode's drains joined to the mirror's gates; D2 likewise over MC2
+    set yg [buf_gates $dm 0 3 top [expr {$xd1 - 0.15}] [expr {[buf_sx $c1 2] + 0.115}]]
+    foreach k {0 2} { rect m1 [expr {[buf_sx $c1 $k] - 0.115}] [dict get $c1 d1] [expr {[buf_sx $c1 $k] + 0.115}] $yg }
+    rect m1 [expr {[buf_sx $c2 0] - 0.115}] [expr {$yg - 0.23}] [expr {[buf_sx $c2 2] + 0.115}] $yg
+    foreach k {0 2} { rect m1 [expr {[buf_sx $c2 $k] - 0.115}] [dict get $c2 d1] [expr {[buf_sx $c2 $k] + 0.115}] $yg }
+    buf_lane [expr {[buf_sx $dm 0] - 0.2}] [expr {[buf_sx $c1 1] + 0.2}] $ys1
+    buf_lane [expr {[buf_sx $dm 2] - 0.2}] [expr {[buf_sx $c2 1] + 0.2}] $yd2
+    buf_lane [expr {[buf_sx $c2 2] - 0.2}] [expr {$xg + 0.15}] $yd2
+    # VBC up the channel between the tail column and the resistor
+    rect m1 50.85 [expr {$yvb - 0.115}] 51.15 31.15
     buf_band p 31.2 [expr {$r0 + 0.5}] 31.7 5.4
     buf_band p [expr {$r0 + 0.5}] 5.4 51.2 5.9
 
@@ -205,7 +227,7 @@ proc draw_felt_buf {} {
     buf_gates $dt 0 1 bot 38.85
     cut12 39.0 [expr {[dict get $dt d0] - 0.205 - 0.115}]
     rect m2 38.75 [expr {$ypb - 0.25}] 39.25 $H
-    buf_lane 38.75 [expr {$xg + 0.25}] $ypb
+    buf_lane 38.75 66.5 $ypb
 
     # ZERO RESISTOR: 3 units of W 2 L 40.247 in series (2 x 60.37); D2 at unit 0's foot, Z at unit 2's head
     device sky130_fd_pr__res_high_po_1p41 XRZ $xr 1.2 w 2.0 wmin 2.0 wmax 2.0 l 40.247 nx 3 guard 0
@@ -213,7 +235,7 @@ proc draw_felt_buf {} {
     rect m1 [expr {$xr + 2.53}] 1.23 [expr {$xr + 6.91}] 3.335
     cut12 [expr {$xr + 1.0}] $yd2
 
-    # MILLER CAPACITOR: 45 x 45 over the first stage; bottom plate OUT, top plate Z
+    # MILLER CAPACITOR, FIRST UNIT: 45 x 45 over the first stage; bottom plate OUT, top plate Z
     device sky130_fd_pr__cap_mim_m3_1 XCC 1.0 1.0 w 45 l 45 wmax 45 lmax 45
     # Top plate over the bottom plate's top edge to an island 1.2 um clear, down to met2
     rect m4 44.0 45.5 46.0 47.5
@@ -227,6 +249,32 @@ proc draw_felt_buf {} {
     # Bottom plate to the OUT lane, beside the plate's own contact strip
     buf_lane 46.4 [expr {$xo + 1.0}] $yo 1.0
     via m2 m3 46.45 37.6 47.2 38.4
+
+    # SECOND MILLER UNIT at the right end: OUT on met3 along the OUT lane, Z on met4 along the top
+    device sky130_fd_pr__cap_mim_m3_1 XCC2 102.0 1.0 w 45 l 45 wmax 45 lmax 45
+    rect m3 46.4 37.5 103.0 38.5
+    rect m4 [expr {$W - 4.8}] 45.5 [expr {$W - 2.8}] 47.5
+    rect m4 50.6 46.7 [expr {$W - 2.8}] 47.5
+
+    # CASCODE BIAS: MB, one PB unit, in a well above the output source's; MBC, the long diode.
+    # VBC leaves MB's drain (strip 0) on met1 to the left and on met2 to MBC on the right.
+    rect nwell 62.2 26.6 69.0 33.6
+    set db [buf_mos pfet_01v8_lvt XMB 63.6 27.6 4 2 1 top]
+    buf_strip $db 0 30.4
+    buf_strip $db 1 [expr {[dict get $db d0] - 0.2}] 1
+    rect m1 [expr {[buf_sx $db 1] - 0.115}] 26.05 [expr {[buf_sx $db 1] + 0.115}] [dict get $db d0]
+    buf_gates $db 0 0 top
+    buf_gstub $db top [expr {([buf_sx $db 0] + [buf_sx $db 1]) / 2.0}] $ypb
+    rect m1 50.85 30.85 [expr {[buf_sx $db 0] + 0.115}] 31.15
+    set dd [buf_mos nfet_01v8 XMBC 69.5 29.4 0.6 8 1 top]
+    buf_band p 69.4 28.0 79.0 28.5 1
+    rect m1 79.0 28.1 [expr {$W - $r0}] 28.4
+    buf_strip $dd 0 [expr {[dict get $dd d0] - 0.2}] 1
+    rect m1 [expr {[buf_sx $dd 0] - 0.115}] 28.25 [expr {[buf_sx $dd 0] + 0.115}] [dict get $dd d0]
+    set ygd [buf_gates $dd 0 0 top "" [expr {[buf_sx $dd 1] + 0.115}]]
+    rect m1 [expr {[buf_sx $dd 1] - 0.115}] [dict get $dd d0] [expr {[buf_sx $dd 1] + 0.115}] $ygd
+    cut12 [buf_sx $dd 1] 30.4
+    buf_lane [expr {[buf_sx $db 0] - 0.2}] [expr {[buf_sx $dd 1] + 0.2}] 30.4
 
     # OUTPUT SINK: 12 x W 6 L 6 in two rows of six; shared strips through a two-lane channel
     set na [buf_mos nfet_01v8 XMN3a 61.8 1.3 6 6 6 bot]

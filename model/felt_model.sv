@@ -22,6 +22,10 @@ module felt_model #(
     parameter real LEAK_HI = 0.0,       // A into SNS_IN with the switch open, OUT at 1.25 V
     parameter real OUT_RAIL = 1.8,      // V, OUT with a shorted sensor
 
+    // SENSOR MULTIPLEXER (felt4; none in felt)
+    parameter real RON_MUX  = 0.0,      // Ohm, the selected channel's closed ON path, in series with the sensor
+    parameter real LEAK_MUX = 0.0,      // A into SNS_IN from the multiplexer's junctions, a channel selected
+
     // RESET SWITCH
     parameter real RON     = 1.5e3,     // Ohm, closed
     parameter real TAU_RST = 25e-9,     // s, OUT settling with the switch closed
@@ -73,22 +77,28 @@ module felt_model #(
 
     // SENSOR CURRENT
     // SNS_IN sits at VG + OTA_VOS less OUT over the gain, SNS_DRV at VSR + BUF_VOS. Both
-    // move with the sensor current as series resistances would.
+    // move with the sensor current as series resistances would. In felt4 the selected
+    // ON path lies in series with the sensor.
+    function automatic real loop_ohm();
+        return r_ohm + RON_MUX + OTA_RS + BUF_RS;
+    endfunction
+
     function automatic real current(input real out);
         real drive;
         drive = VG + OTA_VOS - (out - 1.0) / OTA_A0 - VSR - BUF_VOS;
-        return drive / (r_ohm + OTA_RS + BUF_RS);
+        return drive / loop_ohm();
     endfunction
 
+    // The reset switch's leakage moves with OUT; the multiplexer's sits on SNS_IN at VG.
     function automatic real leakage(input real out);
-        return LEAK_LO + (LEAK_HI - LEAK_LO) * (out - 0.75) / 0.5;
+        return LEAK_LO + (LEAK_HI - LEAK_LO) * (out - 0.75) / 0.5 + LEAK_MUX;
     endfunction
 
     // RAMP
     // Cint carries the sensor current less the leakage. The lag holds SNS_IN low by
     // T_LAG times the slope, which acts as T_LAG / R of capacitance beside Cint.
     function automatic real slope(input real out);
-        return (current(out) - leakage(out)) / (CINT + T_LAG / (r_ohm + OTA_RS + BUF_RS));
+        return (current(out) - leakage(out)) / (CINT + T_LAG / loop_ohm());
     endfunction
 
     // The current moves linearly with OUT, so the slope at the midpoint is exact to first order.

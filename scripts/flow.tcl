@@ -74,7 +74,7 @@ proc main {root work} {
             DESIGN_CONFIG=[file join $root flow config.mk] finish >& $make_log} message]} {
         error "flow failed ($message), see $make_log"
     }
-    set base [file join sky130hd felt_ctrl base]
+    set base [file join sky130hd felt_scan base]
     dict for {name value} [figures [file join $work reports $base] [file join $work logs $base]] {
         puts "$name = $value"
     }

@@ -26,8 +26,8 @@ proc logic::only_line {text pattern what} {
 # LOGIC BENCH
 # "summary checks=N failures=N [trim_err_pct=X]" once, and a "FAIL: reason" line for
 # each failed check.
-proc logic::read_bench {text} {
-    set line [only_line $text {^summary\M.*$} "logic bench"]
+proc logic::read_bench {text {what "logic bench"}} {
+    set line [only_line $text {^summary\M.*$} $what]
     if {![regexp {^summary checks=(\d+) failures=(\d+)(?: trim_err_pct=(\S+))?\s*$} $line -> checks failures trim]} {
         error "logic: garbled summary '$line'"
     }
@@ -51,8 +51,8 @@ proc logic::read_bench {text} {
 # RESET TEST
 # "summary outputs=N unknown_outputs=N" once, and an "UNKNOWN: NAME is VALUE when"
 # line each time an output was seen unknown.
-proc logic::read_reset {text} {
-    set line [only_line $text {^summary\M.*$} "reset test"]
+proc logic::read_reset {text {what "reset test"}} {
+    set line [only_line $text {^summary\M.*$} $what]
     if {![regexp {^summary outputs=(\d+) unknown_outputs=(\d+)\s*$} $line -> outputs unknown]} {
         error "logic: garbled summary '$line'"
     }
@@ -98,6 +98,15 @@ proc logic::icarus {name sources} {
     return $text
 }
 
+# The figures of felt_scan's bench and reset test, named apart from felt_ctrl's.
+proc logic::prefixed {prefix figures} {
+    set named [dict create]
+    dict for {name value} $figures {
+        dict set named $prefix$name $value
+    }
+    return $named
+}
+
 proc logic::main {} {
     variable root
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
@@ -108,12 +117,17 @@ proc logic::main {} {
     file mkdir $work
     cd $work
     set ctrl [file join $root rtl felt_ctrl.sv]
+    set scan [file join $root rtl felt_scan.sv]
     set model [file join $root model felt_model.sv]
     set benches [file join $root benches logic]
 
     set bench [read_bench [icarus felt_logic_tb [list [file join $benches felt_logic_tb.sv] $model $ctrl]]]
     set reset [read_reset [icarus felt_reset_tb [list [file join $benches felt_reset_tb.sv] $ctrl]]]
-    dict for {name value} [dict merge $bench $reset] {
+    set scan_bench [read_bench [icarus felt_scan_tb [list [file join $benches felt_scan_tb.sv] $model $scan $ctrl]] \
+        "scan bench"]
+    set scan_reset [read_reset [icarus felt_scan_reset_tb [list [file join $benches felt_scan_reset_tb.sv] $scan $ctrl]] \
+        "scan reset test"]
+    dict for {name value} [dict merge $bench $reset [prefixed scan_ $scan_bench] [prefixed scan_ $scan_reset]] {
         say $name $value
     }
 }

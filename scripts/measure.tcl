@@ -175,6 +175,27 @@ proc measure::ramp_windows {table level t0 t1} {
     return $windows
 }
 
+# Intervals {from to} in which y stays above level; one still high at the end closes there.
+proc measure::intervals {times values level} {
+    set rises [crossings $times $values $level rise]
+    set falls [crossings $times $values $level fall]
+    if {[lindex $values 0] >= $level} {
+        set rises [linsert $rises 0 [lindex $times 0]]
+    }
+    set found {}
+    foreach rise $rises {
+        set fall [lindex $times end]
+        foreach instant $falls {
+            if {$instant > $rise} {
+                set fall $instant
+                break
+            }
+        }
+        lappend found [list $rise $fall]
+    }
+    return $found
+}
+
 # Largest change from the reference, in percent of it.
 proc measure::worst_shift_pct {reference values} {
     if {$reference <= 0} {

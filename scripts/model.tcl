@@ -17,6 +17,12 @@ namespace eval model {
     variable agree_ohms 1e6
     variable heldout_ohms {330e3 4.7e6}
     variable half_clock_s 10e-9
+
+    # felt4: the multiplexer's deck beside the blocks', and its four channels
+    variable mux_deck mux
+    variable channels {0 1 2 3}
+    # Icarus runs at once
+    variable at_once 4
 }
 
 proc model::say {name value} {
@@ -126,6 +132,43 @@ proc model::parameters {points temp vdd} {
     }
     dict set values FALL_LO [expr {[{*}$get cmp_fall_500_lo_ns] * 1e-9}]
     return $values
+}
+
+# SENSOR MULTIPLEXER
+# Channel k's closed ON path (mux_ron{k}_ohm) and the current into SNS_IN with it selected
+# (mux_leak{k}_pa, signed), as the model's RON_MUX and LEAK_MUX.
+proc model::mux_parameters {points temp vdd channel} {
+    set ron [figure $points $temp $vdd mux_ron${channel}_ohm]
+    if {$ron <= 0} {
+        error "model: channel $channel's ON path reads [format %.4g $ron] Ohm at $temp C and $vdd V"
+    }
+    set leak [figure $points $temp $vdd mux_leak${channel}_pa]
+    return [dict create RON_MUX $ron LEAK_MUX [expr {$leak * 1e-12}]]
+}
+
+# Largest less smallest of values.
+proc model::spread {values} {
+    if {![llength $values]} {
+        error "model: no values to spread"
+    }
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# Worst of the channels' {CHANNEL {PERCENT OHMS} ...}: {channel percent ohms}; the first
+# channel keeps a tie.
+proc model::worst_channel {errors} {
+    if {![llength $errors]} {
+        error "model: no channels"
+    }
+    set worst -1.0
+    foreach {channel error} $errors {
+        lassign $error percent ohms
+        if {$percent > $worst} {
+            set worst $percent
+            set found [list $channel $percent $ohms]
+        }
+    }
+    return $found
 }
 
 proc model::parameter_macro {values} {
@@ -326,6 +369,35 @@ proc model::icarus_finish {name channel} {
     return $text
 }
 
+# Runs jobs {{FOLDER MACRO ARGUMENTS} ...}, at most limit at once, and returns what each
+# printed, by folder. Every run of a batch ends before a failed one is reported, so that
+# none writes on after the bench.
+proc model::side_by_side {jobs limit} {
+    if {$limit < 1} {
+        error "model: $limit runs at once"
+    }
+    set logs [dict create]
+    for {set first 0} {$first < [llength $jobs]} {incr first $limit} {
+        set runs [dict create]
+        set failure ""
+        foreach job [lrange $jobs $first [expr {$first + $limit - 1}]] {
+            lassign $job name macro arguments
+            if {[catch {dict set runs $name [icarus_start $name $macro $arguments]} message] && $failure eq ""} {
+                set failure $message
+            }
+        }
+        dict for {name channel} $runs {
+            if {[catch {dict set logs $name [icarus_finish $name $channel]} message] && $failure eq ""} {
+                set failure $message
+            }
+        }
+        if {$failure ne ""} {
+            error $failure
+        }
+    }
+    return $logs
+}
+
 proc model::write_list {path values} {
     set handle [open $path w]
     foreach value $values {
@@ -354,17 +426,26 @@ proc model::main {arguments} {
     variable trim_ohms
     variable agree_ohms
     variable heldout_ohms
-    variable half_clock_s
+    variable mux_deck
+    variable at_once
 
-    set heldout [expr {[lindex $arguments 0] eq "heldout"}]
+    set mode [lindex $arguments 0]
+    if {$mode ni {"" heldout felt4}} {
+        error "model: no mode '$mode' (heldout or felt4)"
+    }
+    set heldout [expr {$mode eq "heldout"}]
     env SIGNOFF_HEADER
     env SIGNOFF_NETLIST
     cd [env SIGNOFF_DIR]
     set corner [list [env SIGNOFF_TEMP] [env SIGNOFF_VDD]]
 
     # BLOCKS
+    set deck_list $decks
+    if {$mode eq "felt4"} {
+        lappend deck_list $mux_deck
+    }
     set points [dict create]
-    foreach deck $decks {
+    foreach deck $deck_list {
         set points [read_points [spice $deck.sp] $points]
     }
     set own ""
@@ -377,6 +458,10 @@ proc model::main {arguments} {
     }
     if {$own eq ""} {
         error "model: the corner's [lindex $corner 0] C and [lindex $corner 1] V are none of the model's conditions"
+    }
+    if {$mode eq "felt4"} {
+        felt4 $points $models
+        return
     }
 
     # AGREEMENT
@@ -417,26 +502,17 @@ proc model::main {arguments} {
     set grid [grid]
     write_list grid.txt $grid
     # The four extremes' sweeps run side by side.
-    set runs {}
+    set jobs {}
     foreach condition [lrange $conditions 1 end] {
         set tag [lindex $condition 2]
-        dict set runs $tag [icarus_start sweep_$tag [parameter_macro [dict get $models $tag]] \
-                                [list +list=[file normalize grid.txt] +ramps=$ramps]]
+        lappend jobs [list sweep_$tag [parameter_macro [dict get $models $tag]] \
+                          [list +list=[file normalize grid.txt] +ramps=$ramps]]
     }
-    # Every sweep ends before a failed one is reported, so that none writes on after the bench.
-    set logs {}
-    set failure ""
-    dict for {tag channel} $runs {
-        if {[catch {dict set logs $tag [icarus_finish sweep_$tag $channel]} message] && $failure eq ""} {
-            set failure $message
-        }
-    }
-    if {$failure ne ""} {
-        error $failure
-    }
+    set logs [side_by_side $jobs $at_once]
     set held {}
-    dict for {tag text} $logs {
-        set readings [read_readings $text [llength $grid]]
+    foreach condition [lrange $conditions 1 end] {
+        set tag [lindex $condition 2]
+        set readings [read_readings [dict get $logs sweep_$tag] [llength $grid]]
         say err_${tag}_pct [lindex [worst_error $readings $a $b] 0]
         lappend held {*}$readings
     }
@@ -444,7 +520,107 @@ proc model::main {arguments} {
     say err_pct $worst
     say err_worst_kohm [expr {$ohms / 1e3}]
 
-    # BLOCK FIGURES OF EACH CONDITION
+    block_figures $models
+}
+
+# FELT4
+# Each channel's model is felt's with that channel's ON path and leakage at each condition;
+# each channel is trimmed at 27 C and 1.8 V on its own and read at the four extremes.
+proc model::felt4 {points models} {
+    variable conditions
+    variable channels
+    variable ramps
+    variable trim_ohms
+    variable at_once
+
+    foreach k $channels {
+        foreach condition $conditions {
+            lassign $condition temp vdd tag
+            set mux [mux_parameters $points $temp $vdd $k]
+            dict set mux_values $k $tag $mux
+            dict set channel_models $k $tag [dict merge [dict get $models $tag] $mux]
+        }
+    }
+
+    # TRIM
+    set trim_tag [lindex $conditions 0 2]
+    write_list trim.txt $trim_ohms
+    set jobs {}
+    foreach k $channels {
+        lappend jobs [list trim_ch$k [parameter_macro [dict get $channel_models $k $trim_tag]] \
+                          [list +list=[file normalize trim.txt] +ramps=$ramps]]
+    }
+    set logs [side_by_side $jobs $at_once]
+    lassign $trim_ohms r1 r2
+    foreach k $channels {
+        set readings [read_readings [dict get $logs trim_ch$k] 2]
+        dict set trims $k [trim $r1 [count_at $readings $r1] $r2 [count_at $readings $r2]]
+        lassign [dict get $trims $k] a b
+        say trim_a_ch${k}_per_mohm [expr {$a * 1e6}]
+        say trim_b_ch$k $b
+    }
+
+    # HELD READINGS
+    # One channel's four extremes side by side, channel after channel.
+    set grid [grid]
+    write_list grid.txt $grid
+    set jobs {}
+    foreach k $channels {
+        foreach condition [lrange $conditions 1 end] {
+            set tag [lindex $condition 2]
+            lappend jobs [list sweep_ch${k}_$tag [parameter_macro [dict get $channel_models $k $tag]] \
+                              [list +list=[file normalize grid.txt] +ramps=$ramps]]
+        }
+    }
+    set logs [side_by_side $jobs $at_once]
+    set errors {}
+    foreach k $channels {
+        lassign [dict get $trims $k] a b
+        set held {}
+        foreach condition [lrange $conditions 1 end] {
+            set tag [lindex $condition 2]
+            set readings [read_readings [dict get $logs sweep_ch${k}_$tag] [llength $grid]]
+            say err_ch${k}_${tag}_pct [lindex [worst_error $readings $a $b] 0]
+            lappend held {*}$readings
+        }
+        set error [worst_error $held $a $b]
+        say err_ch${k}_pct [lindex $error 0]
+        lappend errors $k $error
+    }
+    lassign [worst_channel $errors] channel worst ohms
+    say err_pct $worst
+    say err_worst_kohm [expr {$ohms / 1e3}]
+    say err_worst_channel $channel
+
+    # MULTIPLEXER FIGURES OF EACH CONDITION
+    set spread 0.0
+    set highest 0.0
+    set leak 0.0
+    foreach k $channels {
+        set rons {}
+        foreach condition $conditions {
+            set tag [lindex $condition 2]
+            set values [dict get $mux_values $k $tag]
+            say mux_ron${k}_ohm_$tag [dict get $values RON_MUX]
+            say mux_leak${k}_pa_$tag [expr {[dict get $values LEAK_MUX] * 1e12}]
+            lappend rons [dict get $values RON_MUX]
+            set leak [expr {max($leak, abs([dict get $values LEAK_MUX]))}]
+        }
+        set spread [expr {max($spread, [spread $rons])}]
+        set highest [expr {max($highest, [tcl::mathfunc::max {*}$rons])}]
+    }
+    say mux_ron_spread_ohm $spread
+    say mux_ron_max_ohm $highest
+    say mux_leak_pa [expr {$leak * 1e12}]
+
+    block_figures $models
+}
+
+# BLOCK FIGURES OF EACH CONDITION
+proc model::block_figures {models} {
+    variable conditions
+    variable half_clock_s
+
     set widest 0.0
     foreach condition $conditions {
         lassign $condition temp vdd tag

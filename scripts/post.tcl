@@ -258,11 +258,122 @@ proc flags {args} {
     say misread_flags $wrong
 }
 
+# CROSSTALK
+# Groups FIGURE=REFERENCE,TABLE,...: each group's worst shift against its own reference.
+proc shifts {args} {
+    set level [expr {[env_number SIGNOFF_VDD] / 2.0}]
+    set printed {}
+    foreach group $args {
+        if {![regexp {^([a-z][a-z0-9_]*)=([^,=]+(,[^,=]+)+)$} $group -> figure names]} {
+            error "post: $group is not FIGURE=REFERENCE,TABLE,..."
+        }
+        set ramps {}
+        foreach name [split $names ,] {
+            set ramp [measure::ramp_window [table $name] $level]
+            lappend ramps $ramp
+            if {$name ni $printed} {
+                say t_[file rootname $name]_us [expr {$ramp * 1e6}]
+                lappend printed $name
+            }
+        }
+        say $figure [measure::worst_shift_pct [lindex $ramps 0] [lrange $ramps 1 end]]
+    }
+}
+
+# SCAN
+# felt4's scan table: the first scan's counts against N R C for the channels' sensors
+# (OHMS,OHMS,OHMS,OHMS, one ramp each), its flags, and the VDDA current over the second
+# scan. A channel misreads when a flag is raised or its count lies nearer another
+# channel's expected count than its own.
+proc scan {name sensors} {
+    set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
+    set ohms [split $sensors ,]
+    if {[llength $ohms] != 4} {
+        error "post: scan needs four sensors, not '$sensors'"
+    }
+    set data [table $name]
+    set times [measure::column $data time]
+    set dones [measure::crossings $times [measure::column $data v(done)] $level rise]
+    set starts [measure::crossings $times [measure::column $data v(start)] $level rise]
+    if {[llength $dones] != 2 || [llength $starts] != 2} {
+        error "post: $name holds [llength $starts] scan starts and [llength $dones] ends, not two of each"
+    }
+    set sample [expr {[lindex $dones 0] + $measure::after_done_s}]
+    set expected [lmap r $ohms {expr {$r * $::cint_f / $::clock_s}}]
+    set worst 0.0
+    set misread 0
+    foreach k {0 1 2 3} r $ohms ideal $expected {
+        set count [expr {round([measure::value_at $times [measure::column $data v(count$k)] $sample] * 1e6)}]
+        set error_pct [expr {($count - $ideal) / $ideal * 100.0}]
+        say count_ch$k $count
+        say err_ch${k}_pct $error_pct
+        set worst [expr {max($worst, abs($error_pct))}]
+        foreach flag {erro errs} {
+            incr misread [expr {[measure::value_at $times [measure::column $data v($flag$k)] $sample] > $level}]
+        }
+        if {$count <= 0} {
+            incr misread
+            continue
+        }
+        set own [expr {abs(log($count / $ideal))}]
+        foreach other $expected {
+            if {$other != $ideal && abs(log($count / $other)) < $own} {
+                incr misread
+                break
+            }
+        }
+    }
+    say err_pct $worst
+    say misread_channels $misread
+    set current [measure::average $times [measure::column $data i(vdda)] [lindex $starts 1] [lindex $dones 1]]
+    say idd_ua [expr {abs($current) * 1e6}]
+}
+
+# PARKED SHORT
+# Channel 0's windows while ON0 is closed: the first scan's (clean), then the second
+# scan's first and repeated readings; and the flags after the second scan, where only
+# channel 2's err_short and fault mask may be set.
+proc parked {name} {
+    set level [expr {[env_number SIGNOFF_VDDD] / 2.0}]
+    set analog [expr {[env_number SIGNOFF_VDD] / 2.0}]
+    set data [table $name]
+    set times [measure::column $data time]
+    set closed [measure::intervals $times [measure::column $data v(on0)] $analog]
+    if {[llength $closed] != 3} {
+        error "post: channel 0 was read [llength $closed] times, not 3"
+    }
+    set windows {}
+    foreach interval $closed {
+        lappend windows [lindex [measure::ramp_windows $data $analog {*}$interval] 0]
+    }
+    lassign $windows clean first repeat
+    say t_clean_us [expr {$clean * 1e6}]
+    say t_first_us [expr {$first * 1e6}]
+    say t_repeat_us [expr {$repeat * 1e6}]
+    say first_shift_pct [measure::worst_shift_pct $clean [list $first]]
+    say shift_pct [measure::worst_shift_pct $clean [list $repeat]]
+
+    set dones [measure::crossings $times [measure::column $data v(done)] $level rise]
+    if {[llength $dones] != 2} {
+        error "post: $name holds [llength $dones] scan ends, not two"
+    }
+    set sample [expr {[lindex $dones 1] + $measure::after_done_s}]
+    set wrong 0
+    foreach k {0 1 2 3} {
+        foreach flag {erro errs fm} {
+            set expected [expr {$k == 2 && $flag ne "erro"}]
+            set value [expr {[measure::value_at $times [measure::column $data v($flag$k)] $sample] > $level}]
+            incr wrong [expr {$value != $expected}]
+        }
+    }
+    say misread_flags $wrong
+}
+
 set command [lindex $argv 0]
-if {$command ni {convert demo span shift stability startup leakage flags}} {
+if {$command ni {convert demo span shift shifts stability startup leakage flags scan parked}} {
     puts stderr "usage: post.tcl convert RAMPS | demo | span TABLE OHMS:RAMPS ... | shift TABLE ... | stability PROBE:NAME:FIGURE ...\
         | startup TABLE:RAMP_END:SETTLE ... | leakage TABLE COLUMN ...\
-        | flags NAME:OPEN:SHORT ..."
+        | flags NAME:OPEN:SHORT ... | shifts FIGURE=TABLE,TABLE,... ... | scan TABLE OHMS,OHMS,OHMS,OHMS | parked TABLE"
     exit 2
 }
 if {[catch {$command {*}[lrange $argv 1 end]} message]} {

@@ -87,6 +87,16 @@ test reset-garbled-line "a garbled unknown line fails" -body {
     logic::read_reset "UNKNOWN: \nsummary outputs=8 unknown_outputs=1"
 } -returnCodes error -match glob -result "*garbled line*"
 
+# SCAN BENCH
+test scan-named "the scan bench's figures are named apart from the controller's" -body {
+    logic::prefixed scan_ [dict merge [logic::read_bench "summary checks=4079 failures=0\n" "scan bench"] \
+        [logic::read_reset "summary outputs=11 unknown_outputs=0\n" "scan reset test"]]
+} -result {scan_failures 0 scan_checks 4079 scan_unknown_outputs 0}
+
+test scan-empty "a scan bench that prints nothing fails under its own name" -body {
+    logic::read_bench "" "scan bench"
+} -returnCodes error -result {logic: the scan bench printed no summary}
+
 # RUNS
 test run-internal-error "an Icarus fault in the output fails" -body {
     logic::check_run felt_logic_tb "summary checks=3 failures=0\nfinish called (1ps)internal error: 18vvp_fun_anyedge_aa: recv_object(...) not implemented"

@@ -386,6 +386,114 @@ test mim-missing "a missing netlist fails" -body {
     catch {measure::plate_extra_ff [file join $cases mim none.spice]}
 } -result 1
 
+# INTERVALS
+test intervals-known "high intervals, one from the start and one open at the end" -body {
+    measure::intervals {0 1 2 3 4 5 6} {1.8 1.8 0 0 1.8 1.8 1.8} 0.9
+} -result {{0 1.5} {3.5 6}}
+
+test intervals-none "a signal that never rises has no interval" -body {
+    measure::intervals {0 1 2} {0 0 0} 0.9
+} -result {}
+
+# CROSSTALK
+# Ramps of 10, 10.004 and 9.99 us: shifts 0.04% and 0.1% against the first.
+proc shift_table {folder name stop} {
+    set rows {}
+    foreach t [list 0 0.9 1.0 1.1 2.0 2.01 2.1 2.2 [expr {$stop - 0.1}] $stop [expr {$stop + 0.1}] 12] \
+            cmp {0 0 0.9 1.8 1.8 1.8 1.8 0 0 0.9 1.8 1.8} sel {0 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8} {
+        lappend rows "[expr {$t * 1e-6}] $cmp $sel"
+    }
+    write_table [file join $folder $name] " time v(cmp) v(sel)" $rows
+}
+
+test post-shifts "each group against its own reference" -body {
+    set folder [makeDirectory shifts]
+    foreach name {open.dat parked.dat masked.dat} stop {11.0 11.004 10.99} { shift_table $folder $name $stop }
+    lindex [run_post $folder shifts shift_pct=open.dat,parked.dat masked_shift_pct=open.dat,masked.dat] 1
+} -result "t_open_us = 10\nt_parked_us = 10.004\nshift_pct = 0.04\nt_masked_us = 9.99\nmasked_shift_pct = 0.1"
+
+test post-shifts-garbled "a group without its figure fails" -body {
+    lindex [run_post [makeDirectory shifts] shifts open.dat,parked.dat] 0
+} -result 1
+
+test post-shifts-missing "a missing table fails" -body {
+    lindex [run_post [makeDirectory shifts] shifts shift_pct=open.dat,none.dat] 0
+} -result 1
+
+# SCAN
+# Two scans; the first reads 100k, 330k, 1M and 2.2M as 50, 168 (+1.8%), 500 and 1100
+# counts; the second draws 20 uA for 0.6 us and 100 uA for 9.4 us between its start and end (95.2 uA).
+proc scan_rows {counts flags} {
+    set columns {done start count0 count1 count2 count3 erro0 erro1 erro2 erro3 errs0 errs1 errs2 errs3 i(vdda)}
+    set events [list 1.0 start 1.8 1.5 start 0]
+    foreach k {0 1 2 3} count $counts { lappend events [expr {10.0 + $k * 0.1}] count$k [expr {$count * 1e-6}] }
+    foreach {column value} $flags { lappend events 10.5 $column $value }
+    lappend events 11.0 done 1.8 20.0 start 1.8 20.5 start 0 20.6 i(vdda) -1e-4 29.0 done 0 30.0 done 1.8
+    return [step_rows $columns {0 0 0 0 0 0 0 0 0 0 0 0 0 0 -2e-5} $events 31]
+}
+set scan_header " time v(done) v(start) v(count0) v(count1) v(count2) v(count3) v(erro0) v(erro1) v(erro2) v(erro3) v(errs0) v(errs1) v(errs2) v(errs3) i(vdda)"
+
+test post-scan "counts against N R C, no misread, current over the second scan" -body {
+    set folder [makeDirectory scan]
+    write_table [file join $folder scan4.dat] $::scan_header [scan_rows {50 168 500 1100} {}]
+    lindex [run_post $folder scan scan4.dat 100e3,330e3,1e6,2.2e6] 1
+} -match regexp -result {^count_ch0 = 50\nerr_ch0_pct = 0\ncount_ch1 = 168\nerr_ch1_pct = 1\.8\d*\n.*err_pct = 1\.8\d*\nmisread_channels = 0\nidd_ua = 95\.2\d*$}
+
+test post-scan-swapped "two channels' counts swapped and a flag raised are misreads" -body {
+    set folder [makeDirectory scan2]
+    write_table [file join $folder scan4.dat] $::scan_header [scan_rows {165 50 500 1100} {errs3 1.8}]
+    lindex [split [lindex [run_post $folder scan scan4.dat 100e3,330e3,1e6,2.2e6] 1] \n] end-1
+} -result {misread_channels = 3}
+
+test post-scan-one "a table with one scan fails" -body {
+    set folder [makeDirectory scan3]
+    write_table [file join $folder scan4.dat] $::scan_header \
+        [step_rows {done start count0 count1 count2 count3 erro0 erro1 erro2 erro3 errs0 errs1 errs2 errs3 i(vdda)} \
+             {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0} {1.0 start 1.8 11.0 done 1.8} 12]
+    lindex [run_post $folder scan scan4.dat 100e3,330e3,1e6,2.2e6] 0
+} -result 1
+
+test post-scan-sensors "three sensors are not a scan of four" -body {
+    lindex [run_post [makeDirectory scan] scan scan4.dat 100e3,330e3,1e6] 0
+} -result 1
+
+# PARKED SHORT
+# Channel 0 read three times: windows of 10, 10.1 and 10.003 us.
+proc parked_rows {flags} {
+    set columns {on0 sel cmp done erro0 erro1 erro2 erro3 errs0 errs1 errs2 errs3 fm0 fm1 fm2 fm3}
+    set events {}
+    foreach begin {1 20 50} length {10 10.1 10.003} {
+        lappend events $begin on0 1.8 [expr {$begin + 0.5}] cmp 1.8 [expr {$begin + 0.6}] sel 1.8 \
+            [expr {$begin + 0.7}] cmp 0 [expr {$begin + 0.5 + $length}] cmp 1.8 \
+            [expr {$begin + 0.6 + $length}] sel 0 [expr {$begin + 0.7 + $length}] cmp 0 \
+            [expr {$begin + 0.8 + $length}] on0 0
+        if {$begin == 1} { lappend events 15 done 1.8 16 done 0 }
+    }
+    foreach {column value} $flags { lappend events 62 $column $value }
+    lappend events 63 done 1.8
+    return [step_rows $columns {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0} $events 64]
+}
+set parked_header " time v(on0) v(sel) v(cmp) v(done) v(erro0) v(erro1) v(erro2) v(erro3) v(errs0) v(errs1) v(errs2) v(errs3) v(fm0) v(fm1) v(fm2) v(fm3)"
+
+test post-parked "the repeat against the clean reading, channel 2 flagged" -body {
+    set folder [makeDirectory parked]
+    write_table [file join $folder parked_short.dat] $::parked_header [parked_rows {errs2 1.8 fm2 1.8}]
+    lindex [run_post $folder parked parked_short.dat] 1
+} -match regexp -result {^t_clean_us = 10\nt_first_us = 10\.1\nt_repeat_us = 10\.003\nfirst_shift_pct = 1\nshift_pct = 0\.03\d*\nmisread_flags = 0$}
+
+test post-parked-flags "a missing short flag and a wrong open flag are counted" -body {
+    set folder [makeDirectory parked2]
+    write_table [file join $folder parked_short.dat] $::parked_header [parked_rows {fm2 1.8 erro1 1.8}]
+    lindex [split [lindex [run_post $folder parked parked_short.dat] 1] \n] end
+} -result {misread_flags = 2}
+
+test post-parked-two "channel 0 read twice, not three times, fails" -body {
+    set folder [makeDirectory parked3]
+    write_table [file join $folder parked_short.dat] " time v(on0) v(sel) v(cmp) v(done)" \
+        [step_rows {on0 sel cmp done} {0 0 0 0} {1 on0 1.8 2 on0 0 3 on0 1.8 4 on0 0 5 done 1.8} 6]
+    lindex [run_post $folder parked parked_short.dat] 0
+} -result 1
+
 test post-unknown "an unknown bench fails" -body {
     lindex [run_post [temporaryDirectory] nobench] 0
 } -result 1

@@ -150,6 +150,63 @@ test worst-empty "no readings fails" -body {
     model::worst_error {} 0.002 0.0
 } -returnCodes error -match glob -result "*no readings*"
 
+# SENSOR MULTIPLEXER
+# Channel 2's path of 150 Ohm and 2.5 pA out of SNS_IN, beside channel 0's figures.
+set mux_text "at 27 1.8 mux_ron0_ohm = 120\nat 27 1.8 mux_leak0_pa = 4\nat 27 1.8 mux_ron2_ohm = 150\nat 27 1.8 mux_leak2_pa = -2.5"
+
+test mux-known "a channel's ON path in Ohm and its leakage in A, signed" -body {
+    set values [model::mux_parameters [model::read_points $mux_text] 27 1.8 2]
+    list [near [dict get $values RON_MUX] 150.0] [near [dict get $values LEAK_MUX] -2.5e-12] [dict size $values]
+} -result {1 1 2}
+
+test mux-channel "each channel reads its own figures" -body {
+    set values [model::mux_parameters [model::read_points $mux_text] 27 1.8 0]
+    list [near [dict get $values RON_MUX] 120.0] [near [dict get $values LEAK_MUX] 4e-12]
+} -result {1 1}
+
+test mux-missing "a channel that the deck did not print fails" -body {
+    model::mux_parameters [model::read_points $mux_text] 27 1.8 3
+} -returnCodes error -match glob -result "*no block result mux_ron3_ohm at 27 C and 1.8 V*"
+
+test mux-leak-missing "a path without its leakage fails" -body {
+    model::mux_parameters [model::read_points "at 27 1.8 mux_ron1_ohm = 150"] 27 1.8 1
+} -returnCodes error -match glob -result "*no block result mux_leak1_pa*"
+
+test mux-other-condition "another condition's figures do not stand in" -body {
+    model::mux_parameters [model::read_points $mux_text] 105 1.98 2
+} -returnCodes error -match glob -result "*at 105 C and 1.98 V*"
+
+test mux-garbled "a leakage that is no number fails" -body {
+    model::read_points "at 27 1.8 mux_leak0_pa = -2.5e"
+} -returnCodes error -match glob -result "*no number*"
+
+test mux-no-path "a closed path of no resistance fails" -body {
+    model::mux_parameters [model::read_points "at 27 1.8 mux_ron0_ohm = -3\nat 27 1.8 mux_leak0_pa = 1"] 27 1.8 0
+} -returnCodes error -match glob -result "*ON path reads -3 Ohm*"
+
+test spread-known "largest less smallest, in any order" -body {
+    list [format %.3f [model::spread {146.8 128.4 164.5 114.1 126.2}]] [format %.3f [model::spread {164.5 114.1}]] \
+        [format %.3f [model::spread {114.1 164.5}]] [model::spread {5.0}]
+} -result {50.400 50.400 50.400 0.0}
+
+test spread-empty "no values fail" -body {
+    model::spread {}
+} -returnCodes error -match glob -result "*no values*"
+
+test worst-channel-orders "the worst channel, first or last" -body {
+    list [model::worst_channel {0 {0.3 100e3} 1 {0.5 120e3} 2 {0.4 1e6}}] \
+        [model::worst_channel {2 {0.4 1e6} 0 {0.3 100e3} 1 {0.5 120e3}}] \
+        [model::worst_channel {3 {0.5 120e3} 0 {0.3 100e3}}]
+} -result {{1 0.5 120e3} {1 0.5 120e3} {3 0.5 120e3}}
+
+test worst-channel-empty "no channels fail" -body {
+    model::worst_channel {}
+} -returnCodes error -match glob -result "*no channels*"
+
+test mode-unknown "a mode the bench does not have fails" -body {
+    model::main felt5
+} -returnCodes error -match glob -result "*no mode 'felt5'*"
+
 # AGREEMENT
 # RELEASE PHASES
 test phase-gap-edge "the gap across the clock edge, when it is the widest" -body {
@@ -229,6 +286,15 @@ test model-leakage "5 nA into the summing node feeds 1% of the sensor current" -
     expr {abs([model_count leakage [dict merge $ideal {LEAK_LO 5e-9 LEAK_HI 5e-9}]] - 4040) <= 1}
 } -result 1
 
+test model-ron-mux "10 kOhm of ON path in series with 1 MOhm takes 1% of the current" -body {
+    expr {abs([model_count ron_mux [dict merge $ideal {RON_MUX 10e3}]] - 4040) <= 1}
+} -result 1
+
+test model-leak-mux "5 nA from the mux into the summing node adds 1%, out of it takes 1%" -body {
+    list [expr {abs([model_count leak_mux_in [dict merge $ideal {LEAK_MUX 5e-9}]] - 4040) <= 1}] \
+        [expr {abs([model_count leak_mux_out [dict merge $ideal {LEAK_MUX -5e-9}]] - 3960) <= 1}]
+} -result {1 1}
+
 test model-cint "twice Cint, twice the count" -body {
     model_count cint [dict merge $ideal {CINT 20e-12}]
 } -result 8000
@@ -261,6 +327,40 @@ test model-bench-ramp "bench-timed ramp of ideal blocks" -body {
     set ramps [model::read_ramps $text 2]
     list [near [lindex $ramps 1] 10e-6 1e-6] [near [lindex $ramps 3] 3.3e-6 1e-6]
 } -result {1 1}
+
+# SIDE BY SIDE
+# Three runs, two at once: each folder's readings come back under its own name.
+test side-by-side "runs in batches, each log under its folder" -body {
+    set folder [file join $::runs batch]
+    file mkdir $folder
+    set list [file join $folder list.txt]
+    model::write_list $list {1e6}
+    set jobs {}
+    foreach name {c10 c20 c15} cint {10e-12 20e-12 15e-12} {
+        lappend jobs [list $name [model::parameter_macro [dict merge $ideal [list CINT $cint]]] [list +list=$list +ramps=8]]
+    }
+    set here [pwd]
+    cd $::runs
+    set logs [model::side_by_side $jobs 2]
+    cd $here
+    lmap name {c10 c20 c15} {lindex [model::read_readings [dict get $logs $name] 1] 1}
+} -result {4000 8000 6000}
+
+test side-by-side-failed "a run that does not compile fails the batch, after the others end" -body {
+    set folder [file join $::runs batch]
+    set list [file join $folder list.txt]
+    set jobs [list [list good [model::parameter_macro $ideal] [list +list=$list +ramps=1]] \
+                  [list bad "`define FELT_MODEL_PARAMS .CINT(\n" [list +list=$list +ramps=1]]]
+    set here [pwd]
+    cd $::runs
+    set code [catch {model::side_by_side $jobs 2} message]
+    cd $here
+    list $code [string match "*iverilog failed*" $message] [file exists [file join $::runs good run.log]]
+} -result {1 1 1}
+
+test side-by-side-none "no runs at once fails" -body {
+    model::side_by_side {} 0
+} -returnCodes error -match glob -result "*0 runs at once*"
 
 removeDirectory model_runs
 cleanupTests

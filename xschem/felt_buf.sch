@@ -35,17 +35,17 @@ C {lab_pin.sym} 1000 -30 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 1000 0 0 1 {name=l16 lab=TAIL}
 T {pair, matched to MP1} 1020 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MN1 W=6 L=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=D1}
+C {lab_pin.sym} 1260 -30 0 1 {name=l17 lab=S1}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 1260 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1260 0 0 1 {name=l20 lab=VSS}
-T {mirror load diode, long for gain and matching} 1280 -60 0 0 0.2 0.2 {}
+T {mirror load diode, long for matching; its gate from the cascode's drain (low-voltage cascode)} 1280 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN2 W=6 L=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=D2}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=S2}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=D1}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
-T {mirror load, first-stage output} 1540 -60 0 0 0.2 0.2 {}
+T {mirror load, under the cascode MC2} 1540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MN30 W=6 L=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -30 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 1740 0 0 0 {name=l26 lab=D2}
@@ -180,4 +180,32 @@ C {lab_pin.sym} 2000 600 0 0 {name=l126 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CC model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 1 {name=l127 lab=Z}
 C {lab_pin.sym} 200 830 0 1 {name=l128 lab=OUT}
-T {Miller capacitor: sets UGF below the output pole at 10 pF} 220 740 0 0 0.2 0.2 {}
+T {Miller capacitor, first of two units} 220 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 800 0 0 {name=CC2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 460 770 0 1 {name=l129 lab=Z}
+C {lab_pin.sym} 460 830 0 1 {name=l130 lab=OUT}
+T {second unit: 8 pF in all keeps the UGF under the output pole with four cables, 40 pF on SNS_DRV (55 deg with 4 pF)} 480 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MC1 W=6 L=1 nf=2 mult=1 ad=1.74 pd=13.16 as=0.87 ps=6.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 770 0 1 {name=l131 lab=D1}
+C {lab_pin.sym} 700 800 0 0 {name=l132 lab=VBC}
+C {lab_pin.sym} 740 830 0 1 {name=l133 lab=S1}
+C {lab_pin.sym} 740 800 0 1 {name=l134 lab=VSS}
+T {cascodes: first-stage gain about 60 dB, so the closed-loop output resistance stays under 5 Ohm with the neighbours' current on SNS_DRV} 760 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 800 0 0 {name=MC2 W=6 L=1 nf=2 mult=1 ad=1.74 pd=13.16 as=0.87 ps=6.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 1 {name=l135 lab=D2}
+C {lab_pin.sym} 960 800 0 0 {name=l136 lab=VBC}
+C {lab_pin.sym} 1000 830 0 1 {name=l137 lab=S2}
+C {lab_pin.sym} 1000 800 0 1 {name=l138 lab=VSS}
+T {first-stage output} 1020 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 800 0 0 {name=MB W=4 L=2 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 830 0 1 {name=l139 lab=VBC}
+C {lab_pin.sym} 1220 800 0 0 {name=l140 lab=PB}
+C {lab_pin.sym} 1260 770 0 1 {name=l141 lab=VDDA}
+C {lab_pin.sym} 1260 800 0 1 {name=l142 lab=VDDA}
+T {cascode bias: one 1 uA unit from PB} 1280 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MBC W=0.6 L=8 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 1 {name=l143 lab=VBC}
+C {lab_pin.sym} 1480 800 0 0 {name=l144 lab=VBC}
+C {lab_pin.sym} 1520 830 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 1520 800 0 1 {name=l146 lab=VSS}
+T {long diode in strong inversion: VBC about 0.3 V above the mirror's gate, mirror Vds 0.22 to 0.37 V over the corners} 1540 740 0 0 0.2 0.2 {}

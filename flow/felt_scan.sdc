@@ -1,4 +1,4 @@
-current_design felt_ctrl
+current_design felt_scan
 
 set period 20.0
 set io_max [expr {0.25 * $period}]
