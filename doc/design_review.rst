@@ -5,7 +5,9 @@ The plan was reviewed by reading before any circuit was drawn, and a second revi
 of the plan and the specification followed (R1 to R8). S1 and S2 were found later, in
 simulation. V1 to V8 come from a review of the first whole circuit on transistors, by
 reading its netlists, benches and a 100 kOhm waveform. W1 to W3 come from a review of
-the landed design with its run folders, before the rest of the macro was drawn. Each case below held for the
+the landed design with its run folders, before the rest of the macro was drawn. M1 to M9
+come from two reviews of the four-channel plan, felt4, the second with short
+operating-point and AC decks on the kit's models. Each case below held for the
 design as it stood. The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the case stands in
 ``signoff/pending``.
@@ -199,3 +201,73 @@ that covers it. Where that test is not built yet, the case stands in
        than 5 mV off them.
      - ``integrator_pm``, ``buffer_pm``, ``integrator_reset_pm`` and ``leakage`` rows;
        ``tests/measure.test`` (a rig 6 mV off fails).
+   * - M1
+     - felt_buf with four cables on SNS_DRV (40 pF, four 20 MOhm sensors) falls to
+       about 52 deg.
+     - Row missed
+     - A second 45 x 45 um Miller unit, 8 pF in all.
+     - ``buffer4_pm`` row (``stability4``); felt's ``buffer_pm`` row at 10 pF.
+   * - M2
+     - A sensor shorted while parked ties VPK to SNS_DRV; the other channels read
+       wrong until its own reading flags it.
+     - Wrong reading, unflagged
+     - felt_park's source current limited to 16 to 40 uA; ``felt_scan`` keeps a scan's
+       results until the set is complete, masks a channel that ends with err_short and
+       repeats the scan without it once VPK has recovered.
+     - ``parked_short`` and ``parked_short_flags`` rows; ``park_limit`` row; the
+       ``logic`` bench's scan checks.
+   * - M3
+     - Crosstalk of 0.038 to 0.048% from the buffer's 15 Ohm closed-loop output
+       resistance against a 0.05% row; metal shared by the sensor currents inside the
+       loop would not show in a capacitance-only extraction.
+     - Row without margin
+     - The buffer's mirror is cascoded: 2.0 to 3.8 Ohm. felt's INN joins SNS_DRV at the
+       pin on its own line; felt4 brings it out (M8).
+     - ``crosstalk`` row.
+   * - M4
+     - Single off gates on SNS_IN leak 63 to 210 pA at 105 C against 30 pA booked, and
+       a masked channel with a shorted sensor puts 0.5 V across one.
+     - Budget
+     - T-switch ON paths whose middle node is tied to VPK while open, and cancelling
+       pfet junctions.
+     - ``leakage4`` row (three parked, three masked and shorted); ``mux_leakage`` row.
+   * - M5
+     - Two 30 um gates in series give 263 Ohm at ss, 105 C, 1.62 V and 145 Ohm of
+       drift within the process.
+     - Row missed
+     - 88 um gates (55 um still gave 236 Ohm, see the failure notes).
+     - ``mux_ron`` row at every corner, ``mux_ron_drift`` row (``model4``'s five
+       conditions), ``make crossings``.
+   * - M6
+     - The selected path's own middle node and SNSk sit on the summing node while it
+       is read; their junctions were not booked.
+     - Budget
+     - Every node joined to the summing node during a reading, and every open gate's
+       SNS_IN side, has its own cancelling pfet_01v8; the model takes the mux's
+       leakage with a channel selected.
+     - ``mux_leakage`` row (channel 0 selected, and every channel open), ``leakage4``
+       row, ``trimmed_error4`` row.
+   * - M7
+     - The cancellation is set by the drawn drain edge, which LVS does not compare; a
+       drain on a shared strip loses most of its edge.
+     - Row would pass on a wrong layout
+     - Each canceller is two fingers with its drain on the two outer strips, the edge
+       away from the gate sized with the area; the schematic holds the junctions as
+       they will be drawn.
+     - ``mux_leakage`` on the extracted cell once felt_mux is drawn; until then on
+       the schematic (``signoff/pending``).
+   * - M8
+     - The sensors' drive ends meet beyond the pin, so pad, bond wire and board line
+       carry the neighbours' current outside the buffer's loop (0.003% an Ohm).
+     - Row missed in the field
+     - felt4 brings felt_buf's INN out as SNS_SENSE, joined at the sensors' common
+       node; felt keeps INN joined at its SNS_DRV pin.
+     - ``crosstalk`` and ``crosstalk_masked`` rows with 100 Ohm in the drive line and
+       none in the sense line.
+   * - M9
+     - The closed path's gates, driven to VDDA, couple the supply ripple into the
+       integral (0.15% at 55 um).
+     - Stretch row missed
+     - The ON and PARK drivers take their supply through a 49.6 kOhm, 10 pF filter
+       (0.5 us); they draw no DC.
+     - ``ripple4`` and ``detuned4`` rows, four phases each.

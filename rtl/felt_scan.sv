@@ -14,14 +14,19 @@
 // gate its charge, has recovered over two time constants, so that little of its slope
 // couples through the gate into the integral.
 //
+// A channel that ends with err_short joins the fault mask, and the scan is read once more
+// without it, RECOVER_CLOCKS after its path opened: while it was parked the short held VPK
+// down, and VPK, which every open path's middle node follows, must be back at VG first.
+//
 // count, err_open and err_short hold the last complete scan. A scan in progress gathers
 // its results apart and shows them, with scan_done, once every channel is read; a
 // channel that the scan did not read shows count 0, no open flag and its fault mask bit
 // as err_short. While rst_n is low every ON and PARK is open; the first clock after it
 // parks the channels that no mask holds open.
 module felt_scan #(
-    parameter int SETTLE_CLOCKS = 32,        // new path closed to felt_ctrl's start, 640 ns; 2 or more
-    parameter int BREAK_CLOCKS  = 2          // old path open to new path closed; 1 or more
+    parameter int SETTLE_CLOCKS  = 32,       // new path closed to felt_ctrl's start, 640 ns; 2 or more
+    parameter int BREAK_CLOCKS   = 2,        // old path open to new path closed; 1 or more
+    parameter int RECOVER_CLOCKS = 1000      // shorted path open to the repeat, 20 us; 1 or more
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -44,11 +49,15 @@ module felt_scan #(
     output logic [1:0]       dly             // release delay taps
 );
 
-    typedef enum logic [2:0] {IDLE, PICK, BREAK, SETTLE, LAUNCH, READ} state_t;
+    typedef enum logic [2:0] {IDLE, PICK, BREAK, SETTLE, LAUNCH, READ, RECOVER} state_t;
 
-    localparam int TIMER_BITS = $clog2(SETTLE_CLOCKS > BREAK_CLOCKS ? SETTLE_CLOCKS : BREAK_CLOCKS) + 1;
-    localparam logic [TIMER_BITS-1:0] BREAK_LAST  = TIMER_BITS'(BREAK_CLOCKS - 1);
-    localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE_CLOCKS - 2);
+    localparam int LONGEST    = RECOVER_CLOCKS > SETTLE_CLOCKS ?
+                                (RECOVER_CLOCKS > BREAK_CLOCKS ? RECOVER_CLOCKS : BREAK_CLOCKS) :
+                                (SETTLE_CLOCKS > BREAK_CLOCKS ? SETTLE_CLOCKS : BREAK_CLOCKS);
+    localparam int TIMER_BITS = $clog2(LONGEST) + 1;
+    localparam logic [TIMER_BITS-1:0] BREAK_LAST   = TIMER_BITS'(BREAK_CLOCKS - 1);
+    localparam logic [TIMER_BITS-1:0] SETTLE_LAST  = TIMER_BITS'(SETTLE_CLOCKS - 2);
+    localparam logic [TIMER_BITS-1:0] RECOVER_LAST = TIMER_BITS'(RECOVER_CLOCKS - 1);
 
     state_t                  state;
     logic [TIMER_BITS-1:0]   timer;
@@ -156,6 +165,8 @@ module felt_scan #(
                         got_count <= '0;
                         got_open  <= '0;
                         got_short <= '0;
+                        on        <= '0;
+                        state     <= RECOVER;
                     end else begin
                         going <= 1'b0;
                         on    <= '0;
@@ -213,6 +224,13 @@ module felt_scan #(
                         end
                         state <= PICK;
                     end
+                end
+
+                // The shorted channel's path is open. VPK, which the short held down while
+                // it was parked, returns to VG before the repeat closes the first path.
+                RECOVER: begin
+                    timer <= timer + 1'b1;
+                    if (timer == RECOVER_LAST) state <= PICK;
                 end
 
                 default: state <= IDLE;

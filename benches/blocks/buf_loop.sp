@@ -30,6 +30,9 @@ save v(OUT1) v(OUT2) v(INN1) v(INN2) i(VD1) i(VD2)
 + @m.x1.xmn30.msky130_fd_pr__nfet_01v8[vds] @m.x1.xmn30.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.x1.xmo0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xmo0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.x1.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.x2.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.x2.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.x2.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.x2.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.x1.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.x1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let vos1 = (v(OUT1) - 0.2)*1000
 let vos2 = (v(OUT2) - 0.2)*1000
@@ -49,6 +52,10 @@ let sat_mn2_mv = (abs(@m.x2.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmn2
 let sat_mn3_mv = (abs(@m.x1.xmn30.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmn30.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 let sat_mo_mv = (abs(@m.x1.xmo0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmo0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
 let sat_mp1_100k_mv = (abs(@m.x1.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))*1000
+* the mirror's cascodes, at 20 MOhm and MC2 also at 100 kOhm, where the output stage's gate rises
+let sat_mc1_mv = (abs(@m.x2.xmc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmc1.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let sat_mc2_mv = (abs(@m.x2.xmc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmc2.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let sat_mc2_100k_mv = (abs(@m.x1.xmc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmc2.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 ac dec 20 0.1 100meg
 let t1 = -v(OUT1)/v(INN1)
 let t2 = -v(OUT2)/v(INN2)
@@ -96,7 +103,10 @@ echo "sat_mn2_mv = $&op1.sat_mn2_mv"
 echo "sat_mn3_mv = $&op1.sat_mn3_mv"
 echo "sat_mo_mv = $&op1.sat_mo_mv"
 echo "sat_mp1_100k_mv = $&op1.sat_mp1_100k_mv"
-compose sats values $&op1.sat_mt_mv $&op1.sat_mp1_mv $&op1.sat_mp2_mv $&op1.sat_mn1_mv $&op1.sat_mn2_mv $&op1.sat_mn3_mv $&op1.sat_mo_mv $&op1.sat_mp1_100k_mv
+echo "sat_mc1_mv = $&op1.sat_mc1_mv"
+echo "sat_mc2_mv = $&op1.sat_mc2_mv"
+echo "sat_mc2_100k_mv = $&op1.sat_mc2_100k_mv"
+compose sats values $&op1.sat_mt_mv $&op1.sat_mp1_mv $&op1.sat_mp2_mv $&op1.sat_mn1_mv $&op1.sat_mn2_mv $&op1.sat_mn3_mv $&op1.sat_mo_mv $&op1.sat_mp1_100k_mv $&op1.sat_mc1_mv $&op1.sat_mc2_mv $&op1.sat_mc2_100k_mv
 let sat_min_mv = vecmin(sats)
 echo "sat_min_mv = $&sat_min_mv"
 .endc

@@ -230,3 +230,25 @@ layout gave 0.912 uA a unit instead of 0.999 uA, and VDDA fell from 90.8 to 80.8
 The schematic now holds the eight segments as drawn, each 10.68 um, which together
 with their heads give the single body's 30.8 kOhm: 0.998 uA a unit on the extracted
 layout at tt.
+
+## Buffer's output resistance: a self-cascode did not lower it
+felt4's buffer sinks the current of four sensors on one SNS_DRV, so its closed-loop
+output resistance is crosstalk between channels. The first stage had 48 dB: the nfet
+mirror's 51 nS of output conductance against the pair's 11 nS at 1 uA. The closed
+loop gave 14 Ohm. A self-cascode, the mirror's gate also driving a wide 0.5 or 1 um
+device in series, gave 11 to 16 Ohm over the corners. A low-voltage cascode biased
+from one PB unit into a long diode (W 0.6, L 8) gives 2.0 to 3.8 Ohm; its drains sit
+135 to 390 mV clear of saturation over the corners (`buf_loop`, schematic).
+
+## ON path at 236 Ohm with 55 um gates
+felt_mux's two series gates were first 55 um of lvt nfet each, the size the plan's
+review had estimated. With the body at VSS and the channel at 0.7 V, the overdrive at
+ss, 105 C and 1.62 V left 236 Ohm and 107 Ohm of drift within the process. The gates
+are now 88 um (16 fingers of 5.5 um): at most 183.5 Ohm and 66.7 Ohm of drift
+(`mux` block bench and the `model4` bench's five conditions).
+
+## Mux drivers leaking through their supply filter
+The ON and PARK drivers first had L = 0.15. At ff and 105 C their off-state current,
+1.2 uA in all, ran through the 49.6 kOhm filter resistor and held the drivers' supply
+58 mV under VDDA, which lowers every closed gate's drive. The drivers are now L = 0.5,
+and the drop is under 1 mV.
