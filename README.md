@@ -26,11 +26,16 @@ The controller (`rtl/felt_ctrl.sv`) holds the integrator in reset, releases it a
 of eight phases of the 50 MHz clock, counts clock edges from the comparator's crossing
 of VSTART to its crossing of VSTOP, and sums 1 to 64 such windows.
 
+felt4 reads up to four sensors with the same integrator through a multiplexer and a
+parking amplifier; it is built on transistors and described in its own section below.
+It is not drawn yet.
+
 ## Results
 
-Every analog part is drawn, and every configuration in `signoff/` ends `SIGNOFF PASS`.
-Figures come from `.ci/run` on a clean clone of commit 2ca384e, whose circuits and
-benches this commit keeps, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+Every analog part of felt is drawn. Figures of `felt.toml` come from `signoff run
+signoff/felt.toml` on this commit's circuits (felt_buf cascoded and redrawn, see felt4
+below), those of the other configurations from their own `signoff run` on the same
+circuits, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, passives high) and ff_hot (ff, 1.98 V, 105 C, passives low), with six mismatch
 samples at tt where a row asks for them. Magic's extractions are capacitance only.
 
@@ -41,7 +46,7 @@ samples at tt where a row asks for them. Magic's extractions are capacitance onl
 | `felt_core.toml` | the core: DRC, LVS, fault `out_vias` | core_leakage: SNS_IN at 105 C, 50 pA | 2.26 pA | 2.62 pA | 1.90 pA |
 | `felt_bias.toml` | felt_bias: DRC, LVS | bias_start_ratio: 1 us and 1 ms ramps, 0.95 to 1.05 | 0.99985 | 1.0001 | 0.99994 |
 | `felt_ladder.toml` | felt_ladder: DRC, LVS, fault `ladder_vg_tap` | ladder_ratio: segments' ratio error, 100 ppm | 0.00 ppm | 0.00 ppm | 0.00 ppm |
-| `felt_buf.toml` | felt_buf: DRC, LVS | buf_pm_20m: 10 pF, 20 MOhm, 55 deg | 82.1 deg | 88.2 deg | 76.7 deg |
+| `felt_buf.toml` | felt_buf: DRC, LVS | buf_pm_20m: 10 pF, 20 MOhm, 55 deg | 99.4 deg (best) | | 88.7 deg (worst) |
 
 In `felt.toml` the whole-circuit benches (convert, span, release, ripple, detuned,
 supply) simulate the flat extraction of the macro. The benches that break a loop or
@@ -55,31 +60,31 @@ extraction by hand gave about 10 ppm from one jumper more on a far track in segm
 | row | limit | tt | ss_cold | ff_hot | status | from |
 |---|---|---|---|---|---|---|
 | ramp_untrimmed: 1 MOhm ramp time | 8 to 12 us | 10.56 us | 11.83 us | 9.36 us | met | convert, macro |
-| ripple_shift: 50 mV, 10 MHz, worst of four phases | 0.5% | 0.041% | 0.029% | 0.039% | met | ripple, macro |
-| ripple_shift_stretch | 0.1% (stretch) | 0.041% | 0.029% | 0.039% | met | ripple, macro |
-| ripple_shift_mismatch (6 samples, tt) | 0.5% | worst 0.045% | | | met | ripple, macro |
-| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0076% | 0.0028% | 0.0071% | met | supply, macro |
-| supply_shift_mismatch (6 samples, tt) | 0.5% | worst 0.0028% | | | met | supply, macro |
+| ripple_shift: 50 mV, 10 MHz, worst of four phases | 0.5% | 0.043% | 0.028% | 0.047% | met | ripple, macro |
+| ripple_shift_stretch | 0.1% (stretch) | 0.043% | 0.028% | 0.047% | met | ripple, macro |
+| ripple_shift_mismatch (6 samples, tt) | 0.5% | worst 0.043% | | | met | ripple, macro |
+| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0069% | 0.0020% | 0.0061% | met | supply, macro |
+| supply_shift_mismatch (6 samples, tt) | 0.5% | worst 0.0073% | | | met | supply, macro |
 | integrator_pm | 55 deg min | 69.7 deg | 79.7 deg | 60.4 deg | met | stability, drawn parts |
 | bias_startup: 1 us, 1 ms and reference-first ramps | 0.95 to 1.05 | 1.000 | 1.0003 | 1.000 | met | startup, drawn parts |
 | leakage: summing node, 105 C | 200 pA | 2.26 pA | 2.62 pA | 1.90 pA | met | leakage, drawn parts |
-| trimmed_error: 100 kOhm to 20 MOhm, 32 ramps | 1.5% | 0.30% | 0.49% | 0.42% | met | model |
-| supply_current: 100 kOhm sensor included | 150 uA | 89.8 uA | | | met | span, macro |
-| model_agreement: 1 MOhm ramp | 1% | 0.016% | 0.005% | 0.021% | met | model against the macro |
+| trimmed_error: 100 kOhm to 20 MOhm, 32 ramps | 1.5% | 0.32% | 0.37% | 0.42% | met | model |
+| supply_current: 100 kOhm sensor included | 150 uA | 90.8 uA | | | met | span, macro |
+| model_agreement: 1 MOhm ramp | 1% | 0.015% | 0.005% | 0.021% | met | model against the macro |
 | function_typ: 100 kOhm x 8, 20 MOhm x 1, untrimmed | 10% | 6.25% | | | met | span, macro |
-| buffer_pm | 55 deg min | 81.6 deg | 83.8 deg | 78.7 deg | met | stability, drawn parts |
+| buffer_pm | 55 deg min | 93.2 deg | 94.0 deg | 91.6 deg | met | stability, drawn parts |
 | logic_bench | 0 | 0 of 1276 checks | | | met | logic, RTL and model |
 | logic_reset | 0 | 0 | | | met | logic, RTL |
-| flow_violations | 0 | 0 | | | met | flow, routed controller |
-| flow_setup_slack (slow and fast) | 0 ns min | 2.63 ns | | | met | flow |
+| flow_violations | 0 | 0 | | | met | flow, routed felt_scan with felt_ctrl |
+| flow_setup_slack (slow and fast) | 0 ns min | 2.39 ns | | | met | flow, felt_scan with felt_ctrl |
 | flow_hold_slack (slow and fast) | 0 ns min | 0.16 ns | | | met | flow |
 | integrator_reset_pm (own) | 45 deg min | 61.1 deg | 64.8 deg | 54.6 deg | met | stability, drawn parts |
 | release_after_recovery (own) | 0 | 0 of 8 releases | 0 | 0 | met | release, macro |
-| release_phases (own): count against analog windows | 0.4% | 0.015% | 0.024% | 0.16% | met | release, macro |
+| release_phases (own): count against analog windows | 0.4% | 0.042% | 0.25% | 0.16% | met | release, macro |
 | release_phase_gap (own): widest gap, five conditions | 4 ns | 3.05 ns | 3.58 ns | 3.64 ns | met | model's block decks, drawn switch |
 | reference_first (own): VDDA held at 0 V | 0.1 V | 0.0 V | 0.0 V | 0.0 V | met | startup, drawn parts |
-| ripple_detuned (own): 9.95 and 10.05 MHz | 0.5% | 0.030% | 0.012% | 0.078% | met | detuned, macro |
-| ripple_detuned_stretch (own) | 0.1% (stretch) | 0.030% | 0.012% | 0.078% | met | detuned, macro |
+| ripple_detuned (own): 9.95 and 10.05 MHz | 0.5% | 0.031% | 0.012% | 0.086% | met | detuned, macro |
+| ripple_detuned_stretch (own) | 0.1% (stretch) | 0.031% | 0.012% | 0.086% | met | detuned, macro |
 
 The stability and leakage benches give every rig its own reference source and
 1 kOhm, and fail when a rig's VG or SNS_DRV is more than 5 mV off the taps of a lone
@@ -94,6 +99,8 @@ The planted faults are caught:
 | miller_quarter | the OTA's Miller capacitor at a quarter of its area, schematic and layout | integrator_pm, 12.1 to 23.4 deg |
 | ladder_xhigh | segment B of the ladder in res_xhigh_po, about 2.5 kOhm a unit at 27 C, schematic and layout | trimmed_error, 4.8 to 5.3% (model) |
 | phase_carry | a release phase loses its carry into the edge bit | logic_bench, 288 failed checks |
+| scan_make_before_break | felt_scan leaves the path just read closed through the break | scan_bench, 190 failed checks (before the repeat wait was lengthened) |
+| mux_canceller | every channel's SNS_IN canceller with its drain on VDDA, schematic | mux_leakage, 257 pA at tt, 105 C |
 | out_vias (felt_core.toml) | the OTA's output vias left out | LVS |
 | ladder_vg_tap (felt_ladder.toml) | the VG tap drawn on the neighbouring unit's head | LVS |
 
@@ -153,8 +160,8 @@ conditions (design review W2): 3.64 ns at worst, at ff_hot's process at -40 C an
 
 | corner | trimmed_error (worst, where) | model_agreement | 1 MOhm ramp, macro |
 |---|---|---|---|
-| tt | 0.30%, 100.3 kOhm | 0.016% | 10.56 us |
-| ss_cold | 0.49%, 100.7 kOhm | 0.005% | 11.83 us |
+| tt | 0.32%, 111.7 kOhm | 0.015% | 10.56 us |
+| ss_cold | 0.37%, 100.0 kOhm | 0.005% | 11.83 us |
 | ff_hot | 0.42%, 107.0 kOhm | 0.021% | 9.36 us |
 
 Held out (`make heldout`, resistances that neither the trim nor the agreement uses,
@@ -172,9 +179,11 @@ model's own parameters, 1, 2, 32 and 64 ramps, the release edge and tap of every
 open and shorted sensors, start while busy, rst_n during a reading and the count's
 saturation, with no failed check out of 1276 (`logic.failures = 0`). Its reset test drives every input unknown and counts
 outputs still unknown after reset. The `flow` bench (`flow/`, `scripts/flow.tcl`)
-takes the controller through the stock OpenROAD flow for sky130hd at 50 MHz, with the
-slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, to
-detailed routing, with no DRC, antenna or routing violation, 2.63 ns of setup slack and 0.16 ns of hold slack.
+takes felt4's channel sequencer `felt_scan`, with the controller inside it, through the
+stock OpenROAD flow for sky130hd at 50 MHz, with the slow (ss, -40 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) libraries and a 5% derate, to detailed routing, with no DRC,
+antenna or routing violation, 2.39 ns of setup slack and 0.16 ns of hold slack (the
+controller alone had 2.63 ns and 0.16 ns).
 
 ## The macro's layout
 
@@ -323,7 +332,7 @@ The `ota_ramp` block bench on the schematic had given a spread of 1.6 ns at ss
 (design review V5). On the extracted core the spread at ss is 2.75 ns, over the 2 ns
 (0.2% of a 100 kOhm reading) that the budget gives it. It is listed here, not mended:
 the model takes the extracted lag at every condition, and the trimmed error at ss_cold
-is 0.49% with it, so the other terms sit well under their share of the 1.5%.
+is 0.37% with it (0.49% before felt_buf was cascoded), so the other terms sit well under their share of the 1.5%.
 
 ## Mismatch
 
@@ -344,7 +353,7 @@ mismatch rows on the macro give 0.045% for the ripple and 0.0028% for the supply
 | integrator_pm | 55 deg min | 61.4 deg | 65.9 deg | 2.1 deg |
 | integrator_reset_pm (own) | 45 deg min | 59.5 deg | 60.3 deg | 0.28 deg |
 | OTA input offset (ota_op.vos_mv, schematic, this commit) | | -4.38 and +3.33 mV | | 1.47 mV |
-| buffer input offset (buf_loop.vos_mv, schematic, this commit, magnitude) | | 2.77 mV | | 0.68 mV |
+| buffer input offset (buf_loop.vos_mv, schematic, this commit's cascoded buffer, magnitude) | | 3.18 mV | | 0.80 mV |
 | comparator offset at 0.75 V (cmp_dc.offset_lo_mv, schematic, this commit) | | -5.6 and +9.2 mV | | 4.3 mV |
 | comparator offset at 1.25 V less that at 0.75 V (cmp_dc.doffset_mv, this commit) | | 10.4 mV | | 2.6 mV |
 
@@ -390,6 +399,138 @@ design review R2), `make sensorfault` (a shorted and an open sensor on the whole
 circuit, about 90 minutes a corner), `make mimcheck`, `make layout-png`, `make plots`
 (the datasheet's curves) and `make noise`.
 
+## felt4: four sensors on one integrator
+
+felt4 reads up to four sensors with felt's one integrator. It is felt's bias, ladder,
+buffer and core with two more leaves, the channel multiplexer `felt_mux` and the
+parking amplifier `felt_park`, and the channel sequencer `rtl/felt_scan.sv` around the
+unchanged `felt_ctrl` (`spice/felt4.spice`). felt itself is unchanged but for its
+buffer (below) and keeps every locked row.
+
+```
+   SNS_DRV (drive, held at VSR)      SNS_SENSE (felt_buf's INN, joined at the sensors' common node)
+     +--------+--------+--------+
+    R0       R1       R2       R3          each sensor 10 pF per pin
+     |        |        |        |
+   SNS0     SNS1     SNS2     SNS3
+ [felt_mux] per channel: ON path to SNS_IN (T-switch), PARK gate to VPK
+     |                        |
+   SNS_IN (felt_core)       VPK <--[felt_park] unity gain on VG, source current limited
+```
+
+Every sensor keeps 0.5 V across it whether it is read or parked: the one read runs from
+SNS_DRV to the summing node, the others to VPK, which felt_park holds at VG. A masked
+channel has its ON path and its PARK gate open.
+
+- **felt_mux.** Each ON path is a T-switch: two 88 um lvt nfets in series (16 fingers
+  of 5.5 um), whose middle node a small tie holds on VPK while the path is open, so the
+  gate on SNS_IN never sees more than the few mV between VPK and VG, even when SNSk sits
+  at SNS_DRV. Closed, the path is at most 183.5 Ohm over every corner and crossing.
+  Every node joined to the summing node during a reading (SNS_IN, the selected middle
+  node and SNSk) has its nfet junctions cancelled by a two-finger pfet_01v8 whose drain
+  is on the outer strips, sized by the edge away from the gate and the area. The ON and
+  PARK drivers run from VDDA through a 49.6 kOhm res_high_po and a 10 pF MIM (0.5 us),
+  so the closed gates do not carry the supply ripple into the integral.
+- **felt_park.** A two-stage amplifier with its feedback inside the cell, an lvt nfet
+  pair with cascodes and a pfet pass device over a class-A sink. The pass device's
+  source current runs through a bank of PB units that limits it into a shorted parked
+  sensor to 17.7 to 37.5 uA over the corners (16 to 40 uA), and a second bank, switched
+  in only while VPK is near VG, lets it source the 16 uA of three parked 100 kOhm
+  sensors at every corner. A sensor that is only partly shorted (about 10 kOhm) can
+  therefore draw up to about 50 uA at ff_hot. The loop settles a 5 uA load step within
+  0.8 us and recovers from a released short within 1.6 us (`park` block bench).
+- **felt_buf** now drives four sensors on SNS_DRV: its mirror is cascoded, biased by one
+  PB unit into a long diode, for a closed-loop output resistance of 2.0 to 3.8 Ohm (was
+  14 Ohm), and a second 45 x 45 um Miller unit keeps 77 deg or more with 40 pF of cables.
+  felt's own buffer is the same cell, redrawn (148.8 x 48.0 um), with INN joined at the
+  SNS_DRV pin; in felt4 INN is the pin SNS_SENSE.
+
+### Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA, VSS | supply | 1.62 to 1.98 V, 0 V | analog supply, ground |
+| VREF | input | 1.25 V | reference |
+| SNS_DRV | output | 0.20 V | drive end of every sensor |
+| SNS_SENSE | input | 0.20 V | the buffer's sense input, joined to the sensors' common drive node |
+| SNS0 .. SNS3 | inout | 0.70 V | the sensors' other pins |
+| ON0 .. ON3 | input | VDDA logic | channel's path to the summing node closed while high |
+| PARK0 .. PARK3 | input | VDDA logic | channel's PARK gate to VPK closed while high |
+| RST, DLY1, DLY0, SEL | input | VDDA logic | as felt's |
+| CMP | output | VDDA logic | comparator |
+
+### The scan
+
+`felt_scan` (clk, rst_n, start, mask[3:0], single, channel[1:0], nramp[5:0], cmp in;
+on[3:0], park[3:0], count[3:0][23:0], err_open[3:0], err_short[3:0], fault_mask[3:0],
+scan_done, busy, rst, sel, dly[1:0] out) changes ON and PARK only while felt_ctrl is
+idle, with the integrator in reset. The old path and the new channel's PARK gate open
+two clocks before the new path and the old channel's PARK gate close, and felt_ctrl
+starts 32 clocks (640 ns) after the new path has closed. A scan reads every channel
+that mask and fault_mask leave, in order 0 to 3, and shows its counts and flags with
+scan_done once the whole set is read; until then the last complete set stays. A
+channel that ends with err_short joins fault_mask (until rst_n) and the scan is read
+once more without it, 20 us after its path opened, because a sensor shorted while parked
+pulls VPK down during the channels read before it. single=1 reads one channel. A scan
+of four channels at one ramp each takes about 1.1 R C plus 1.1 us a channel.
+
+Each channel is trimmed on its own, count = a_k R + b_k at 100 kOhm and 10 MOhm at
+27 C and 1.8 V, because b_k carries that channel's ON path.
+
+### Results
+
+Figures from `signoff run signoff/felt.toml` on this commit's circuits, with felt's
+parts drawn and extracted and felt_mux and felt_park as schematics ("met on the
+schematic" in signoff's table); `parked_short` is from `signoff sim` runs after the
+repeat wait was set to 20 us (below).
+
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| scan4_function: four channels, 100k to 2.2M, untrimmed | 10% | 6.0% | | | scan4 |
+| scan4_channels: misread channels | 0 | 0 | | | scan4 |
+| supply_current4: four 100 kOhm sensors | 150 uA | 115.7 uA | | | scan4 |
+| crosstalk: neighbours parked against open, 100 Ohm drive line | 0.05% | 0.0092% | 0.0072% | 0.016% | crosstalk |
+| crosstalk_masked: channel 1 shorted and masked | 0.05% | 0.0076% | 0.0051% | 0.010% | crosstalk |
+| parked_short: repeat against clean | 0.05% | see below | | 0.0031% | parked_short |
+| parked_short_flags | 0 | 0 | 0 | 0 | parked_short |
+| leakage4: 105 C, parked and masked, OUT at both ends | 200 pA | 2.3 pA | 4.4 pA | 0.44 pA | leakage4 |
+| mux_leakage: 105 C, selected and all open | 80 pA | 1.5 pA | 1.8 pA | 2.9 pA | mux |
+| mux_ron | 200 Ohm | 128.4 | 167.7 | 122.1 | mux |
+| mux_ron_drift: within the process | 80 Ohm | 50.5 | 66.7 | 38.5 | model4 |
+| park_limit: into a short | 16 to 40 uA | 25.7 | 17.7 | 37.5 | park |
+| integrator4_pm: through the selected path | 55 deg | 79.5 | 85.1 | 73.5 | stability4 |
+| buffer4_pm: 40 pF, four sensors | 55 deg | 77.3 | 79.9 | 74.0 | stability4 |
+| park_pm: 30 pF, three sensors | 55 deg | 63.7 | 65.5 | 62.0 | stability4 |
+| ripple4 (stretch 0.1%) | 0.5% | 0.105% | 0.067% | 0.081% | ripple4 |
+| detuned4 (stretch 0.1%) | 0.5% | 0.056% | 0.085% | 0.055% | detuned4 |
+| trimmed_error4: worst channel, per-channel trim | 1.5% | 0.41% | 0.60% | 0.34% | model4 |
+| scan_bench, scan_reset | 0 | 0 of 4079 checks, 0 | | | logic |
+
+The ripple4 stretch is missed at tt by 0.005% and stands in `signoff/pending`; the
+row itself (0.5%) is met. Across the crossings (`make crossings`, felt_mux with the
+other blocks, this commit's circuits) the ON path is at most 183.5 Ohm (ss, 105 C,
+1.62 V) and the mux's leakage at most 2.9 pA; the buffer keeps 90.5 deg or more and
+47.6 mV of saturation margin. felt_park's block bench, run at the crossings while it was
+sized, gave 59.3 deg and 17.7 to 37.5 uA. Mismatch was not run on the final felt_park;
+an earlier cut with the same kind of limiter spread its limit by about 1.8 uA (sigma),
+mostly felt_bias's own current spread, enough for a sample at ss_cold to fall under
+16 uA.
+
+The sequencer first repeated a scan 5 us after the shorted path opened. The repeated
+reading of channel 0 then came out 0.057% (tt) and 0.26% (ff_hot) off the clean one.
+With 20 us it is 0.0031% at ff_hot. The full row at tt and ss_cold on the 20 us
+sequencer was not rerun before this commit's CI run; that run judges it at every
+corner. While no path is closed, with the integrator in reset and SNS_IN carrying no
+sensor cable, the OTA's reset loop rings at about 500 kHz (seen on the parked_short
+waveform at ff_hot, OUT swinging 0.5 to 0.9 V); it stops once a path closes, and no row
+covers it yet.
+
+The logic bench grows by felt_scan's own bench (`benches/logic/felt_scan_tb.sv`,
+every mask, single reads, shorted and open channels, break-before-make and settle
+order, start while busy, rst_n during a scan) and its reset test. The flow bench takes
+felt_scan with felt_ctrl through the stock flow: 0 violations, 2.39 ns setup and
+0.16 ns hold slack.
+
 ## Tools
 
 The project needs, as installed on the chip machine: ngspice 45 (with d_cosim and
@@ -405,9 +546,9 @@ failed is on the pending list, `signoff/pending`.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
-| `spice/` | the levels above: `felt_core`, `felt` |
+| `spice/` | the levels above: `felt_core`, `felt`, `felt4` |
 | `layout/` | Magic scripts: one a block, `felt_core.tcl` for the core, `felt.tcl` for the macro, `cell.tcl` for a block alone, `lib.tcl` shared |
-| `rtl/` | the controller |
+| `rtl/` | the controller and felt4's channel sequencer |
 | `benches/` | plain ngspice decks named as the limits name them, block benches in `benches/blocks/`, the controller's d_cosim wrapper |
 | `scripts/` | the benches' measurements, the model, the demo, the MIM check and the model-bin check (Tcl), the layout pictures (Python) |
 | `signoff/` | the locked limits, the configurations and the pending list |

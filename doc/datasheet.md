@@ -6,7 +6,7 @@ resistor ladder, 0.5 V apart. The ramp time is ideally R times 10 pF, 10 us at
 1 MOhm, and a synchronous controller counts it in 50 MHz clocks, summed over 1 to 64
 ramps. The sensor's bias and both thresholds come from the same reference, so the
 reading does not follow the analog supply. It reads 100 kOhm to 20 MOhm, and after a
-two-point trim at 27 C and 1.8 V it stays within 0.5% of reading (0.49% at worst) from
+two-point trim at 27 C and 1.8 V it stays within 0.5% of reading (0.42% at worst) from
 -40 to 105 C and 1.62 to 1.98 V at every process corner (model, on the drawn blocks).
 
 ```
@@ -56,8 +56,9 @@ wrong flag.
 ## Performance
 
 Worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
-(ff, 1.98 V, 105 C, passives low), from `signoff run signoff/felt.toml` in `.ci/run`
-on a clean clone of commit 2ca384e (verdict `SIGNOFF PASS`, as for every configuration).
+(ff, 1.98 V, 105 C, passives low), from `signoff run signoff/felt.toml` on this commit's circuits, after felt_buf was
+cascoded for felt4 and redrawn; the rows whose figures did not move keep those of the
+clean-clone run of commit 2ca384e.
 "Macro" is the flat extraction of the drawn macro, "drawn parts" the drawn core,
 bias, ladder and buffer each extracted alone; extraction is capacitance only.
 
@@ -73,8 +74,8 @@ bias, ladder and buffer each extracted alone; extraction is capacitance only.
 | supply shift, 6 mismatch samples | 0.5% | 0.0028% | tt | 0.497% | macro |
 | integrator phase margin | 55 deg | 60.4 deg | ff_hot | 5.4 deg | drawn parts |
 | integrator phase margin in reset | 45 deg | 54.6 deg | ff_hot | 9.6 deg | drawn parts |
-| buffer phase margin | 55 deg | 78.7 deg | ff_hot | 23.7 deg | drawn parts |
-| the buffer alone, 20 MOhm (`felt_buf.toml`) | 55 deg | 76.7 deg | ff_hot | 21.7 deg | extracted buffer |
+| buffer phase margin | 55 deg | 91.6 deg | ff_hot | 36.6 deg | drawn parts |
+| the buffer alone, 20 MOhm (`felt_buf.toml`) | 55 deg | 88.7 deg | ff_hot | 33.7 deg | extracted buffer |
 | bias start-up, current ratio | 0.95 to 1.05 | 1.0003 | ss_cold | 0.05 | drawn parts |
 | the bias alone (`felt_bias.toml`) | 0.95 to 1.05 | 0.99985 | tt | 0.05 | extracted bias |
 | VDDA held at 0 V under a live reference | 0.1 V | 0.0 V | every corner | 0.1 V | drawn parts |
@@ -82,16 +83,16 @@ bias, ladder and buffer each extracted alone; extraction is capacitance only.
 | the same, the core alone (`felt_core.toml`) | 50 pA | 2.6 pA | ss_cold | 47 pA | extracted core |
 | sensor bias in reset against 10/25 of VREF (`felt_macro.toml`) | 5 mV | 1.74 mV | ff_hot | 3.26 mV | macro |
 | ladder segments' ratio error (`felt_ladder.toml`) | 100 ppm | under 0.001 ppm | | | extracted ladder, no resistance |
-| trimmed error, 32 ramps | 1.5% | 0.49% | ss_cold | 1.01% | model |
+| trimmed error, 32 ramps | 1.5% | 0.42% | ff_hot | 1.08% | model |
 | model against transistors, 1 MOhm | 1% | 0.021% | ff_hot | 0.98% | model, macro |
 | widest release-phase gap | 4 ns | 3.64 ns | ff_hot | 0.36 ns | model's block decks, drawn switch |
-| supply current, 100 kOhm sensor | 150 uA | 89.8 uA | tt | 60 uA | macro |
+| supply current, 100 kOhm sensor | 150 uA | 90.8 uA | tt | 59 uA | macro |
 | untrimmed count error, 100 kOhm and 20 MOhm | 10% | 6.25% | tt | 3.75% | macro |
 | count against analog windows | 0.4% | 0.16% | ff_hot | 0.24% | macro |
 | releases while the comparator is still high | 0 | 0 | every corner | | macro |
 | controller bench, failed checks | 0 | 0 of 1276 | | | RTL and model |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
-| controller, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.63 ns, 0.16 ns | slow and fast | 2.63 ns, 0.16 ns | routed controller |
+| controller and channel sequencer, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.39 ns, 0.16 ns | slow and fast | 2.39 ns, 0.16 ns | routed felt_scan with felt_ctrl |
 
 The extracted Cint is 10.55 pF at tt (11.82 pF at ss_cold, 9.35 pF at ff_hot). Magic's
 sky130A rules count 27.8 fF between each MIM unit's plates that the top plate shields
@@ -159,3 +160,24 @@ adds little above half a window's inverse and the rest comes from the integrator
 devices; no breakdown by device was run. The comparator's input noise is 123 uV rms from 50 kHz to 20 MHz, 2.5 ns a
 crossing at 1 MOhm. With the two crossings of a window uncorrelated, one 1 MOhm ramp
 carries about 7.5 ns (0.075%) rms, and a 32-ramp reading about 0.013%.
+
+## felt4
+
+felt4 reads up to four sensors through felt_mux with felt's one integrator; the
+README's felt4 section gives its pins, its scan and every row. Worst over tt, ss_cold
+and ff_hot, from `signoff run signoff/felt.toml` on this commit's circuits, with felt's
+parts drawn and felt_mux and felt_park as schematics:
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| channel crosstalk, 100 Ohm drive line | 0.05% | 0.016% | ff_hot | schematic of mux and park |
+| masked shorted neighbour | 0.05% | 0.010% | ff_hot | schematic of mux and park |
+| summing-node leakage, 105 C | 200 pA | 4.4 pA | ss_cold | schematic of mux and park |
+| felt_mux leakage, 105 C | 80 pA | 2.9 pA | ff_hot | schematic |
+| closed ON path | 200 Ohm | 167.7 Ohm | ss_cold | schematic |
+| ON path drift within a process | 80 Ohm | 66.7 Ohm | ss_cold | model's block decks |
+| felt_park limit into a short | 16 to 40 uA | 17.7 and 37.5 uA | ss_cold, ff_hot | schematic |
+| integrator, buffer and felt_park phase margins | 55 deg | 73.5, 74.0, 62.0 deg | ff_hot | schematic of mux and park |
+| ripple, 10 MHz and detuned | 0.5% | 0.105%, 0.085% | tt, ss_cold | schematic of mux and park |
+| trimmed error, worst channel | 1.5% | 0.60% | ss_cold | model |
+| supply current, four 100 kOhm sensors | 150 uA | 115.7 uA | tt | schematic of mux and park |
