@@ -247,15 +247,17 @@ crossings, all at 1.62 V: ff_hot_low (ff, 105 C, passives low), ss_hot (ss, 105 
 passives high), ss_lowrc_cold and ss_lowrc_hot (ss transistors, low passives, -40 and
 105 C), ff_highrc_cold and ff_highrc_hot (ff transistors, high passives, -40 and
 105 C), and ff_lowrc_cold and tt_lowrc_cold (ff and tt, low passives, -40 C). Last run
-on this commit's circuits, in 5 minutes on 8 cores; the model check passed at all
-eleven.
+on this commit's circuits, with felt_mux's `mux` bench and without felt_park's (its
+figures at the crossings come from its block bench while it was sized, see felt4).
 
 | block row (bench.figure) | limit | worst of eleven, where | misses |
 |---|---|---|---|
 | block_bias_start (bias_start.start_ratio) | 0.95 to 1.05 | 1.0002, ff_highrc_hot | none |
 | block_ladder_ratio (ladder.ratio_err_ppm) | 100 ppm | under 0.001 ppm | none |
-| block_buffer_pm (buf_loop.pm_deg) | 55 deg min | 76.8 deg, ss_lowrc_cold | none |
-| block_buffer_saturation (buf_loop.sat_min_mv) | 0 mV min | 47.7 mV, ff_hot | none |
+| block_buffer_pm (buf_loop.pm_deg) | 55 deg min | 90.5 deg, ss_lowrc_hot | none |
+| block_buffer_saturation (buf_loop.sat_min_mv) | 0 mV min | 47.6 mV, ff_hot | none |
+| mux_ron (mux.ron_ohm) | 200 Ohm | 183.5 Ohm, ss_hot | none |
+| mux_leakage (mux.ileak_pa, 105 C) | 80 pA | 2.9 pA, ff_hot | none |
 | block_ota_gain (ota_ol.a0_db) | 80 dB min | 76.1 dB, ff_hot_low | ff_hot_low 76.1, ff_highrc_hot 77.6, ss_lowrc_hot 78.3, ss_hot 79.2 |
 | block_ota_pm (ota_loop.pm_deg) | 55 deg min | 59.1 deg, ff_highrc_hot | none |
 | block_ota_reset_pm (ota_loop.pm_reset_deg) | 45 deg min | 54.5 deg, ff_hot | none |

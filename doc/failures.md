@@ -252,3 +252,17 @@ The ON and PARK drivers first had L = 0.15. At ff and 105 C their off-state curr
 1.2 uA in all, ran through the 49.6 kOhm filter resistor and held the drivers' supply
 58 mV under VDDA, which lowers every closed gate's drive. The drivers are now L = 0.5,
 and the drop is under 1 mV.
+
+## Parked short: the repeated reading off by 0.1 to 0.26%
+The first felt_park had a loop of 60 to 95 kHz. Held in its current limit by a sensor
+shorted while parked, it wound up, and when the shorted channel's PARK gate opened VPK
+overshot to 1.19 V at tt and took over 20 us to come back. Every open channel's middle
+node follows VPK through its tie, and each open ON gate couples that node to SNS_IN, so
+the repeated reading of channel 0 came out 0.096% off the clean one at tt
+(`parked_short`, limit 0.05%). felt_park was resized to settle a 5 uA step within
+0.8 us and to recover from a released short within 1.6 us, and the sequencer waited
+5 us before the repeat: 0.057% at tt and 0.26% at ff_hot. With 20 us before the repeat
+the reading is 0.0031% off at ff_hot. While no path is closed and the integrator is in
+reset, SNS_IN carries no sensor cable and the OTA's reset loop rings at about 500 kHz
+(parked_short waveform at ff_hot); the ringing stops once a path closes, and no row
+covers it yet.
