@@ -439,8 +439,13 @@ channel has its ON path and its PARK gate open.
   sensor to 17.7 to 37.5 uA over the corners (16 to 40 uA), and a second bank, switched
   in only while VPK is near VG, lets it source the 16 uA of three parked 100 kOhm
   sensors at every corner. A sensor that is only partly shorted (about 10 kOhm) can
-  therefore draw up to about 50 uA at ff_hot. The loop settles a 5 uA load step within
-  0.8 us and recovers from a released short within 1.6 us (`park` block bench).
+  therefore draw up to about 50 uA at ff_hot. VPK's own capacitance is the dominant
+  pole, with a series RC from the pass gate to the limiter's node, so that a short winds
+  up only the pass device's gate-source voltage: the loop settles a 5 uA load step to
+  2 mV within 0.8 us (a 16 uA step within 1.01 us) and returns within 5 mV of VG 1.8 us
+  after a short is released, at every corner and crossing (`park` block bench). A 5 pF
+  capacitor behind 3 kOhm keeps it stable when VPK carries no cable. It draws 10.7 uA
+  at tt with no load; its offset is about 1.2 mV sigma (20 mismatch samples at tt).
 - **felt_buf** now drives four sensors on SNS_DRV: its mirror is cascoded, biased by one
   PB unit into a long diode, for a closed-loop output resistance of 2.0 to 3.8 Ohm (was
   14 Ohm), and a second 45 x 45 um Miller unit keeps 77 deg or more with 40 pF of cables.
@@ -512,11 +517,11 @@ The ripple4 stretch is missed at tt by 0.005% and stands in `signoff/pending`; t
 row itself (0.5%) is met. Across the crossings (`make crossings`, felt_mux with the
 other blocks, this commit's circuits) the ON path is at most 183.5 Ohm (ss, 105 C,
 1.62 V) and the mux's leakage at most 2.9 pA; the buffer keeps 90.5 deg or more and
-47.6 mV of saturation margin. felt_park's block bench, run at the crossings while it was
-sized, gave 59.3 deg and 17.7 to 37.5 uA. Mismatch was not run on the final felt_park;
-an earlier cut with the same kind of limiter spread its limit by about 1.8 uA (sigma),
-mostly felt_bias's own current spread, enough for a sample at ss_cold to fall under
-16 uA.
+47.6 mV of saturation margin. felt_park's block bench, run at the crossings on its final
+schematic, gave 58.6 deg (48.5 deg with 60 pF of cables) and 17.7 to 37.5 uA. An
+earlier cut with the same kind of limiter spread its limit by about 1.8 uA (sigma) over
+mismatch, mostly felt_bias's own current spread, enough for a sample at ss_cold to
+fall under 16 uA; the limit's mismatch was not rerun on the final cell.
 
 The sequencer first repeated a scan 5 us after the shorted path opened. The repeated
 reading of channel 0 then came out 0.057% (tt) and 0.26% (ff_hot) off the clean one.
