@@ -76,7 +76,7 @@ extraction by hand gave about 10 ppm from one jumper more on a far track in segm
 | logic_bench | 0 | 0 of 1276 checks | | | met | logic, RTL and model |
 | logic_reset | 0 | 0 | | | met | logic, RTL |
 | flow_violations | 0 | 0 | | | met | flow, routed felt_scan with felt_ctrl |
-| flow_setup_slack (slow and fast) | 0 ns min | 2.39 ns | | | met | flow, felt_scan with felt_ctrl |
+| flow_setup_slack (slow and fast) | 0 ns min | 2.46 ns | | | met | flow, felt_scan with felt_ctrl |
 | flow_hold_slack (slow and fast) | 0 ns min | 0.16 ns | | | met | flow |
 | integrator_reset_pm (own) | 45 deg min | 61.1 deg | 64.8 deg | 54.6 deg | met | stability, drawn parts |
 | release_after_recovery (own) | 0 | 0 of 8 releases | 0 | 0 | met | release, macro |
@@ -182,7 +182,7 @@ outputs still unknown after reset. The `flow` bench (`flow/`, `scripts/flow.tcl`
 takes felt4's channel sequencer `felt_scan`, with the controller inside it, through the
 stock OpenROAD flow for sky130hd at 50 MHz, with the slow (ss, -40 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) libraries and a 5% derate, to detailed routing, with no DRC,
-antenna or routing violation, 2.39 ns of setup slack and 0.16 ns of hold slack (the
+antenna or routing violation, 2.46 ns of setup slack and 0.16 ns of hold slack (the
 controller alone had 2.63 ns and 0.16 ns).
 
 ## The macro's layout
@@ -390,10 +390,12 @@ trim: 527.462 counts a MOhm a ramp, 0.3788 counts offset
 `make test` builds the netlists, the controller and every layout, runs the project's
 own tests and `signoff run` on each configuration in `signoff/`, and ends in a line
 `N passed, N failed`. On a clean clone with an empty HOME,
-`.ci/run` took 16 minutes on 8 cores (968 s for the tests, of which `felt.toml`'s rows
-679 s and its three faults 227 s), with 12 passed and 0 failed. Most of that is the
-span bench at tt: the whole circuit over 256 us with the controller co-simulated at a
-1 ns step.
+`.ci/run` took 38 minutes on 8 cores (2257 s for the tests, of which `felt.toml`'s
+rows 1899 s and its five faults 296 s), with 12 passed and 0 failed; every
+configuration ended `SIGNOFF PASS`. That is over the 30 minutes that CI aims at: felt4's
+whole-circuit benches (scan4, parked_short, crosstalk, ripple4 and detuned4 at three
+corners) come on top of felt's span bench at tt, the whole circuit over 256 us with the
+controller co-simulated at a 1 ns step.
 
 Longer runs, outside CI, whose results are recorded above: `make crossings`,
 `make opcheck`, `make mismatch`, `make halfswitch` (the reset switch at half width,
@@ -488,8 +490,8 @@ Each channel is trimmed on its own, count = a_k R + b_k at 100 kOhm and 10 MOhm 
 
 Figures from `signoff run signoff/felt.toml` on this commit's circuits, with felt's
 parts drawn and extracted and felt_mux and felt_park as schematics ("met on the
-schematic" in signoff's table); `parked_short` is from `signoff sim` runs after the
-repeat wait was set to 20 us (below).
+schematic" in signoff's table); `parked_short` and the flow are from `.ci/run` on a
+clean clone of this commit's circuits, after the repeat wait was set to 20 us (below).
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
@@ -498,7 +500,7 @@ repeat wait was set to 20 us (below).
 | supply_current4: four 100 kOhm sensors | 150 uA | 115.7 uA | | | scan4 |
 | crosstalk: neighbours parked against open, 100 Ohm drive line | 0.05% | 0.0092% | 0.0072% | 0.016% | crosstalk |
 | crosstalk_masked: channel 1 shorted and masked | 0.05% | 0.0076% | 0.0051% | 0.010% | crosstalk |
-| parked_short: repeat against clean | 0.05% | see below | | 0.0031% | parked_short |
+| parked_short: repeat against clean | 0.05% | 0.0024% | 0.010% | 0.0031% | parked_short |
 | parked_short_flags | 0 | 0 | 0 | 0 | parked_short |
 | leakage4: 105 C, parked and masked, OUT at both ends | 200 pA | 2.3 pA | 4.4 pA | 0.44 pA | leakage4 |
 | mux_leakage: 105 C, selected and all open | 80 pA | 1.5 pA | 1.8 pA | 2.9 pA | mux |
@@ -525,9 +527,7 @@ fall under 16 uA; the limit's mismatch was not rerun on the final cell.
 
 The sequencer first repeated a scan 5 us after the shorted path opened. The repeated
 reading of channel 0 then came out 0.057% (tt) and 0.26% (ff_hot) off the clean one.
-With 20 us it is 0.0031% at ff_hot. The full row at tt and ss_cold on the 20 us
-sequencer was not rerun before this commit's CI run; that run judges it at every
-corner. While no path is closed, with the integrator in reset and SNS_IN carrying no
+With 20 us it is 0.0024%, 0.010% and 0.0031% at tt, ss_cold and ff_hot. While no path is closed, with the integrator in reset and SNS_IN carrying no
 sensor cable, the OTA's reset loop rings at about 500 kHz (seen on the parked_short
 waveform at ff_hot, OUT swinging 0.5 to 0.9 V); it stops once a path closes, and no row
 covers it yet.
@@ -535,7 +535,7 @@ covers it yet.
 The logic bench grows by felt_scan's own bench (`benches/logic/felt_scan_tb.sv`,
 every mask, single reads, shorted and open channels, break-before-make and settle
 order, start while busy, rst_n during a scan) and its reset test. The flow bench takes
-felt_scan with felt_ctrl through the stock flow: 0 violations, 2.39 ns setup and
+felt_scan with felt_ctrl through the stock flow: 0 violations, 2.46 ns setup and
 0.16 ns hold slack.
 
 ## Tools

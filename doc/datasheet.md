@@ -92,7 +92,7 @@ bias, ladder and buffer each extracted alone; extraction is capacitance only.
 | releases while the comparator is still high | 0 | 0 | every corner | | macro |
 | controller bench, failed checks | 0 | 0 of 1276 | | | RTL and model |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
-| controller and channel sequencer, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.39 ns, 0.16 ns | slow and fast | 2.39 ns, 0.16 ns | routed felt_scan with felt_ctrl |
+| controller and channel sequencer, routed: violations, setup, hold | 0, 0 ns, 0 ns | 0, 2.46 ns, 0.16 ns | slow and fast | 2.46 ns, 0.16 ns | routed felt_scan with felt_ctrl |
 
 The extracted Cint is 10.55 pF at tt (11.82 pF at ss_cold, 9.35 pF at ff_hot). Magic's
 sky130A rules count 27.8 fF between each MIM unit's plates that the top plate shields
