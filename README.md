@@ -249,6 +249,7 @@ passives high), ss_lowrc_cold and ss_lowrc_hot (ss transistors, low passives, -4
 105 C), and ff_lowrc_cold and tt_lowrc_cold (ff and tt, low passives, -40 C). Last run
 on this commit's circuits, with felt_mux's `mux` bench and without felt_park's (its
 figures at the crossings come from its block bench while it was sized, see felt4).
+The model check, with felt4's devices in its deck, passed at all eleven.
 
 | block row (bench.figure) | limit | worst of eleven, where | misses |
 |---|---|---|---|
