@@ -1,22 +1,12 @@
 # felt_bias: the constant-gm beta multiplier, its start-up and decoupling
 
-# Bounding box (um) of one layer's material inside a box
-proc bias_meas {layer bb} {
-    box {*}[lmap v $bb {format %.3fum $v}]
-    select clear
-    select area $layer
-    set r [lmap v [select bbox] {expr {round($v * [cif scale out] * 1000) / 1000.0}}]
-    select clear
-    return $r
-}
-
 # A kit MOS, gate contacts on top (t) or bottom (b); records its strips and gate pads
 proc bias_fet {n kind x y w l nf g} {
     set bb [device sky130_fd_pr__$kind $n $x $y w $w l $l nf $nf guard 0 \
         topc [expr {$g eq "t"}] botc [expr {$g eq "b"}]]
-    lassign [bias_meas [expr {[string match n* $kind] ? "ndc" : "pdc"}] $bb] x1 y1 x2 y2
+    lassign [meas [expr {[string match n* $kind] ? "ndc" : "pdc"}] $bb] x1 y1 x2 y2
     set ::bias_D($n) [list [expr {$x1 + 0.085}] [expr {$l + 0.29}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
-    lassign [bias_meas pc $bb] x1 y1 x2 y2
+    lassign [meas pc $bb] x1 y1 x2 y2
     set ::bias_G($n) [list [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]]
 }
 
@@ -72,24 +62,6 @@ proc bias_tie {n} {
     }
 }
 
-# Tap band: p (substrate) or n (well), li with contacts, and met1 when m
-proc bias_band {t x1 y1 x2 y2 {m 0}} {
-    rect ${t}sd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set c [expr {($y1 + $y2) / 2.0}]
-        set cb [list [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]]
-    } else {
-        set c [expr {($x1 + $x2) / 2.0}]
-        set cb [list [expr {$c - 0.085}] [expr {$y1 + 0.2}] [expr {$c + 0.085}] [expr {$y2 - 0.2}]]
-    }
-    rect ${t}sc {*}$cb
-    if {$m} {
-        rect m1 $x1 $y1 $x2 $y2
-        rect mcon {*}$cb
-    }
-}
-
 proc draw_felt_bias {} {
     load felt_bias
     set W 59.13
@@ -135,17 +107,17 @@ proc draw_felt_bias {} {
     # (0.13 um in from the edges, where the taps' implant ends)
     set r0 0.13
     set r1 [expr {$W - 0.13}]
-    bias_band p $r0 $r0 $r1 0.63 1
-    bias_band p $r0 [expr {$yT - 0.5}] $r1 $yT 1
-    bias_band p $r0 0.63 0.63 [expr {$yT - 0.5}] 1
-    bias_band p [expr {$r1 - 0.5}] 0.63 $r1 [expr {$yT - 0.5}] 1
-    bias_band p 0.63 4.3 40.9 4.8
-    bias_band p 40.9 0.63 41.4 [expr {$yT - 0.5}]
+    band p $r0 $r0 $r1 0.63 1
+    band p $r0 [expr {$yT - 0.5}] $r1 $yT 1
+    band p $r0 0.63 0.63 [expr {$yT - 0.5}] 1
+    band p [expr {$r1 - 0.5}] 0.63 $r1 [expr {$yT - 0.5}] 1
+    band p 0.63 4.3 40.9 4.8
+    band p 40.9 0.63 41.4 [expr {$yT - 0.5}]
     rect nwell 1.15 5.2 34.7 14.25
-    bias_band n 1.45 5.5 34.4 6.0
-    bias_band n 1.45 13.45 34.4 13.95 1
-    bias_band n 1.45 6.0 1.95 13.45
-    bias_band n 33.9 6.0 34.4 13.45
+    band n 1.45 5.5 34.4 6.0
+    band n 1.45 13.45 34.4 13.95 1
+    band n 1.45 6.0 1.95 13.45
+    band n 33.9 6.0 34.4 13.45
 
     # VSS: diode and dummy sources, kick and sense sources to the bottom rail
     foreach {n k} {XDN1 0 XDN1 1 XDN2 0 XDN2 1 XM10 0 XM10 2 XMS3 0 XMS2 0} { bias_sr $n $k 0.3 }

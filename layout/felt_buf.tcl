@@ -2,44 +2,9 @@
 # left, zero-nulling resistor in the middle, the 12 + 12 output devices, then the second
 # Miller unit at the right end. Every pin on the top edge, on met2.
 
-# A kit MOS; returns its strips' x (xs), diffusion bottom and top (d0 d1) and gate overhang (po)
-proc buf_mos {model name x y w l nf pads} {
-    set top [expr {$pads eq "top"}]
-    lassign [device sky130_fd_pr__$model $name $x $y w $w l $l nf $nf guard 0 \
-        topc $top botc [expr {!$top}]] x1 y1 x2 y2
-    set p [string match p* $model]
-    set m [expr {$p ? 0.5 : 0.44}]
-    set d0 [expr {$top ? $y2 - $m - $w : $y1 + $m}]
-    set xs {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend xs [expr {($x1 + $x2) / 2.0 + ($k - $nf / 2.0) * ($l + 0.29)}]
-    }
-    return [dict create xs $xs d0 $d0 d1 [expr {$d0 + $w}] po [expr {$p ? 0.205 : 0.16}]]
-}
-
-proc buf_sx {d k} { return [lindex [dict get $d xs] $k] }
-
-# Gate strap over fingers f1..f2 on the contact side; returns its outer edge
-proc buf_gates {d f1 f2 side {xa ""} {xb ""}} {
-    set po [dict get $d po]
-    if {$side eq "top"} {
-        set y1 [expr {[dict get $d d1] + $po}]
-        set y2 [expr {$y1 + 0.23}]
-        set yo $y2
-    } else {
-        set y2 [expr {[dict get $d d0] - $po}]
-        set y1 [expr {$y2 - 0.23}]
-        set yo $y1
-    }
-    set a [expr {$xa eq "" ? [buf_sx $d $f1] + 0.165 : $xa}]
-    set b [expr {$xb eq "" ? [buf_sx $d [expr {$f2 + 1}]] - 0.165 : $xb}]
-    rect m1 $a $y1 $b $y2
-    return $yo
-}
-
 # Strip k carried on met1 to height y, with a via to met2 there unless nv
 proc buf_strip {d k y {nv 0}} {
-    set x [buf_sx $d $k]
+    set x [sx $d $k]
     set a [expr {min($y - 0.16, [dict get $d d0])}]
     set b [expr {max($y + 0.16, [dict get $d d1])}]
     rect m1 [expr {$x - 0.115}] $a [expr {$x + 0.115}] $b
@@ -61,7 +26,7 @@ proc buf_gstub {d side x y} {
 
 # Dummy finger 0 or nf-1: its gate pad tied to strip k (0 or nf)
 proc buf_dummy {d k side} {
-    set x [buf_sx $d $k]
+    set x [sx $d $k]
     set po [dict get $d po]
     if {$k == 0} { set a [expr {$x - 0.115}]; set b [expr {$x + 0.5}] } else { set a [expr {$x - 0.5}]; set b [expr {$x + 0.115}] }
     if {$side eq "top"} {
@@ -74,31 +39,6 @@ proc buf_dummy {d k side} {
 # Horizontal met2 lane centred on y
 proc buf_lane {x1 x2 y {h 0.5}} {
     rect m2 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}]
-}
-
-# Tap band: p (substrate) or n (well) on li with contacts; met1 and mcon too when m
-proc buf_band {t x1 y1 x2 y2 {m 0}} {
-    rect ${t}sd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set c [expr {($y1 + $y2) / 2.0}]
-        set cb [list [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]]
-    } else {
-        set c [expr {($x1 + $x2) / 2.0}]
-        set cb [list [expr {$c - 0.085}] [expr {$y1 + 0.2}] [expr {$c + 0.085}] [expr {$y2 - 0.2}]]
-    }
-    rect ${t}sc {*}$cb
-    if {$m} {
-        rect m1 $x1 $y1 $x2 $y2
-        rect mcon {*}$cb
-    }
-}
-
-proc buf_ring {t x1 y1 x2 y2 {m 0}} {
-    buf_band $t $x1 $y1 $x2 [expr {$y1 + 0.5}] $m
-    buf_band $t $x1 [expr {$y2 - 0.5}] $x2 $y2 $m
-    buf_band $t $x1 [expr {$y1 + 0.5}] [expr {$x1 + 0.5}] [expr {$y2 - 0.5}] $m
-    buf_band $t [expr {$x2 - 0.5}] [expr {$y1 + 0.5}] $x2 [expr {$y2 - 0.5}] $m
 }
 
 proc draw_felt_buf {} {
@@ -119,49 +59,49 @@ proc draw_felt_buf {} {
     set xo 80.0                ;# OUT column and pin
 
     # OUTER RING (VSS)
-    buf_ring p $r0 $r0 [expr {$W - $r0}] [expr {$H - $r0}] 1
+    bandring p $r0 $r0 [expr {$W - $r0}] [expr {$H - $r0}] 1
 
     # MIRROR: A B B A, W 3 L 6 fingers, sources shared; drains S1 (outer) and S2 (middle)
-    set dm [buf_mos nfet_01v8 XMN 5.0 1.2 3 6 4 top]
+    set dm [mos nfet_01v8 XMN 5.0 1.2 3 6 4 top]
     set ys1 3.6
     foreach k {1 3} { buf_strip $dm $k [expr {$r0 + 0.25}] 1 }
     foreach k {0 4} { buf_strip $dm $k $ys1 }
     buf_strip $dm 2 $yd2
 
     # CASCODES: MC1 and MC2, two W 3 L 1 fingers each, drains outside; gates (VBC) below
-    set c1 [buf_mos nfet_01v8 XMC1 33.0 0.9 3 1 2 bot]
-    set c2 [buf_mos nfet_01v8 XMC2 38.6 0.9 3 1 2 bot]
-    buf_gates $c1 0 1 bot
-    buf_gates $c2 0 1 bot
+    set c1 [mos nfet_01v8 XMC1 33.0 0.9 3 1 2 bot]
+    set c2 [mos nfet_01v8 XMC2 38.6 0.9 3 1 2 bot]
+    gates $c1 0 1 bot
+    gates $c2 0 1 bot
     set yvb [expr {[dict get $c1 d0] - 0.16 - 0.115}]
-    rect m1 [expr {[buf_sx $c1 0] + 0.165}] [expr {$yvb - 0.115}] 51.15 [expr {$yvb + 0.115}]
+    rect m1 [expr {[sx $c1 0] + 0.165}] [expr {$yvb - 0.115}] 51.15 [expr {$yvb + 0.115}]
     buf_strip $c1 1 $ys1
     buf_strip $c2 1 $yd2
     foreach k {0 2} { buf_strip $c1 $k $ys1 1 }
     foreach k {0 2} { buf_strip $c2 $k $yd2 1 }
-    cut12 [buf_sx $c2 2] $yd2
+    cut12 [sx $c2 2] $yd2
     # D1: the cascode's drains joined to the mirror's gates; D2 likewise over MC2
-    set yg [buf_gates $dm 0 3 top [expr {$xd1 - 0.15}] [expr {[buf_sx $c1 2] + 0.115}]]
-    foreach k {0 2} { rect m1 [expr {[buf_sx $c1 $k] - 0.115}] [dict get $c1 d1] [expr {[buf_sx $c1 $k] + 0.115}] $yg }
-    rect m1 [expr {[buf_sx $c2 0] - 0.115}] [expr {$yg - 0.23}] [expr {[buf_sx $c2 2] + 0.115}] $yg
-    foreach k {0 2} { rect m1 [expr {[buf_sx $c2 $k] - 0.115}] [dict get $c2 d1] [expr {[buf_sx $c2 $k] + 0.115}] $yg }
-    buf_lane [expr {[buf_sx $dm 0] - 0.2}] [expr {[buf_sx $c1 1] + 0.2}] $ys1
-    buf_lane [expr {[buf_sx $dm 2] - 0.2}] [expr {[buf_sx $c2 1] + 0.2}] $yd2
-    buf_lane [expr {[buf_sx $c2 2] - 0.2}] [expr {$xg + 0.15}] $yd2
+    set yg [gates $dm 0 3 top [expr {$xd1 - 0.15}] [expr {[sx $c1 2] + 0.115}]]
+    foreach k {0 2} { rect m1 [expr {[sx $c1 $k] - 0.115}] [dict get $c1 d1] [expr {[sx $c1 $k] + 0.115}] $yg }
+    rect m1 [expr {[sx $c2 0] - 0.115}] [expr {$yg - 0.23}] [expr {[sx $c2 2] + 0.115}] $yg
+    foreach k {0 2} { rect m1 [expr {[sx $c2 $k] - 0.115}] [dict get $c2 d1] [expr {[sx $c2 $k] + 0.115}] $yg }
+    buf_lane [expr {[sx $dm 0] - 0.2}] [expr {[sx $c1 1] + 0.2}] $ys1
+    buf_lane [expr {[sx $dm 2] - 0.2}] [expr {[sx $c2 1] + 0.2}] $yd2
+    buf_lane [expr {[sx $c2 2] - 0.2}] [expr {$xg + 0.15}] $yd2
     # VBC up the channel between the tail column and the resistor
     rect m1 50.85 [expr {$yvb - 0.115}] 51.15 31.15
-    buf_band p 31.2 [expr {$r0 + 0.5}] 31.7 5.4
-    buf_band p [expr {$r0 + 0.5}] 5.4 51.2 5.9
+    band p 31.2 [expr {$r0 + 0.5}] 31.7 5.4
+    band p [expr {$r0 + 0.5}] 5.4 51.2 5.9
 
     # INPUT PAIR: rows A A B B B B A A / B B A A A A B B, W 2.5 L 4, dummies at the ends
     # Row 2 (gates below) and row 1 (gates above) share a channel of five met2 lanes.
-    set r2 [buf_mos pfet_01v8 XMP2 4.3 9.435 2.5 4 10 bot]
-    set r1 [buf_mos pfet_01v8 XMP1 4.3 16.39 2.5 4 10 top]
+    set r2 [mos pfet_01v8 XMP2 4.3 9.435 2.5 4 10 bot]
+    set r1 [mos pfet_01v8 XMP1 4.3 16.39 2.5 4 10 top]
     rect nwell 1.5 6.5 50.6 22.6
-    buf_ring n 1.8 6.8 50.3 22.3
+    bandring n 1.8 6.8 50.3 22.3
     set L1 16.15; set L2 15.35; set L3 14.55; set L4 13.75; set L5 12.95
     foreach k {0 1 3 5 7 9 10} {
-        set x [buf_sx $r1 $k]
+        set x [sx $r1 $k]
         rect m1 [expr {$x - 0.115}] [dict get $r2 d1] [expr {$x + 0.115}] [dict get $r1 d0]
         cut12 $x $L3
     }
@@ -169,33 +109,33 @@ proc draw_felt_buf {} {
     foreach k {4 6} { buf_strip $r1 $k $L2 }
     foreach k {2 8} { buf_strip $r2 $k $L4 }
     foreach k {4 6} { buf_strip $r2 $k $L5 }
-    buf_lane [expr {$xd1 - 0.2}] [expr {[buf_sx $r1 8] + 0.2}] $L1
-    buf_lane [expr {[buf_sx $r1 4] - 0.2}] [expr {$xd2 + 0.2}] $L2
-    buf_lane [expr {[buf_sx $r1 0] - 0.2}] [expr {$xtl + 0.2}] $L3
-    buf_lane [expr {[buf_sx $r2 2] - 0.2}] [expr {$xd2 + 0.2}] $L4
-    buf_lane [expr {$xd1 - 0.2}] [expr {[buf_sx $r2 6] + 0.2}] $L5
+    buf_lane [expr {$xd1 - 0.2}] [expr {[sx $r1 8] + 0.2}] $L1
+    buf_lane [expr {[sx $r1 4] - 0.2}] [expr {$xd2 + 0.2}] $L2
+    buf_lane [expr {[sx $r1 0] - 0.2}] [expr {$xtl + 0.2}] $L3
+    buf_lane [expr {[sx $r2 2] - 0.2}] [expr {$xd2 + 0.2}] $L4
+    buf_lane [expr {$xd1 - 0.2}] [expr {[sx $r2 6] + 0.2}] $L5
     foreach r [list $r1 $r2] s {top bot} {
         buf_dummy $r 0 $s
         buf_dummy $r 10 $s
     }
     # Row 1 gates: A (INN) on the near lane, B (INP) on the far one
-    buf_gates $r1 1 2 top
-    buf_gates $r1 3 6 top
-    buf_gates $r1 7 8 top
+    gates $r1 1 2 top
+    gates $r1 3 6 top
+    gates $r1 7 8 top
     set yn1 20.385; set yf1 21.085
-    buf_lane [expr {$xinn - 0.15}] [expr {[buf_sx $r1 8] + 0.2}] $yn1
-    buf_lane [expr {[buf_sx $r1 5] - 0.2}] [expr {$xinp + 0.15}] $yf1
-    foreach k {2 8} { buf_gstub $r1 top [buf_sx $r1 $k] $yn1 }
-    buf_gstub $r1 top [buf_sx $r1 5] $yf1
+    buf_lane [expr {$xinn - 0.15}] [expr {[sx $r1 8] + 0.2}] $yn1
+    buf_lane [expr {[sx $r1 5] - 0.2}] [expr {$xinp + 0.15}] $yf1
+    foreach k {2 8} { buf_gstub $r1 top [sx $r1 $k] $yn1 }
+    buf_gstub $r1 top [sx $r1 5] $yf1
     # Row 2 gates: B (INP) on the near lane, A (INN) on the far one
-    buf_gates $r2 1 2 bot
-    buf_gates $r2 3 6 bot
-    buf_gates $r2 7 8 bot
+    gates $r2 1 2 bot
+    gates $r2 3 6 bot
+    gates $r2 7 8 bot
     set yn2 8.75; set yf2 8.05
-    buf_lane [expr {[buf_sx $r2 2] - 0.2}] [expr {$xinp + 0.15}] $yn2
-    buf_lane [expr {$xinn - 0.15}] [expr {[buf_sx $r2 5] + 0.2}] $yf2
-    foreach k {2 8} { buf_gstub $r2 bot [buf_sx $r2 $k] $yn2 }
-    buf_gstub $r2 bot [buf_sx $r2 5] $yf2
+    buf_lane [expr {[sx $r2 2] - 0.2}] [expr {$xinp + 0.15}] $yn2
+    buf_lane [expr {$xinn - 0.15}] [expr {[sx $r2 5] + 0.2}] $yf2
+    foreach k {2 8} { buf_gstub $r2 bot [sx $r2 $k] $yn2 }
+    buf_gstub $r2 bot [sx $r2 5] $yf2
     # Columns at the row ends
     rect m1 [expr {$xinn - 0.15}] [expr {$yf2 - 0.16}] [expr {$xinn + 0.15}] [expr {$yn1 + 0.16}]
     cut12 $xinn $yf2
@@ -214,17 +154,17 @@ proc draw_felt_buf {} {
     cut12 $xtl $L3
 
     # TAIL: two W 4 L 2 fingers on PB, VDDA in the middle
-    set dt [buf_mos pfet_01v8_lvt XMT 43.0 41.0 4 2 2 bot]
+    set dt [mos pfet_01v8_lvt XMT 43.0 41.0 4 2 2 bot]
     rect nwell 41.8 39.6 49.4 46.98
-    buf_band n 42.1 39.9 42.6 46.2
-    buf_band n 48.6 39.9 49.1 46.2
-    buf_band n 42.6 39.9 48.6 40.4
-    buf_band n 42.1 46.2 49.1 46.8 1
+    band n 42.1 39.9 42.6 46.2
+    band n 48.6 39.9 49.1 46.2
+    band n 42.6 39.9 48.6 40.4
+    band n 42.1 46.2 49.1 46.8 1
     buf_strip $dt 1 46.5 1
     foreach k {0 2} { buf_strip $dt $k 42.7 }
-    buf_lane [expr {[buf_sx $dt 0] - 0.2}] [expr {$xtl + 0.15}] 42.7 1.0
+    buf_lane [expr {[sx $dt 0] - 0.2}] [expr {$xtl + 0.15}] 42.7 1.0
     cut12 $xtl 42.7
-    buf_gates $dt 0 1 bot 38.85
+    gates $dt 0 1 bot 38.85
     cut12 39.0 [expr {[dict get $dt d0] - 0.205 - 0.115}]
     rect m2 38.75 [expr {$ypb - 0.25}] 39.25 $H
     buf_lane 38.75 66.5 $ypb
@@ -259,51 +199,51 @@ proc draw_felt_buf {} {
     # CASCODE BIAS: MB, one PB unit, in a well above the output source's; MBC, the long diode.
     # VBC leaves MB's drain (strip 0) on met1 to the left and on met2 to MBC on the right.
     rect nwell 62.2 26.6 69.0 33.6
-    set db [buf_mos pfet_01v8_lvt XMB 63.6 27.6 4 2 1 top]
+    set db [mos pfet_01v8_lvt XMB 63.6 27.6 4 2 1 top]
     buf_strip $db 0 30.4
     buf_strip $db 1 [expr {[dict get $db d0] - 0.2}] 1
-    rect m1 [expr {[buf_sx $db 1] - 0.115}] 26.05 [expr {[buf_sx $db 1] + 0.115}] [dict get $db d0]
-    buf_gates $db 0 0 top
-    buf_gstub $db top [expr {([buf_sx $db 0] + [buf_sx $db 1]) / 2.0}] $ypb
-    rect m1 50.85 30.85 [expr {[buf_sx $db 0] + 0.115}] 31.15
-    set dd [buf_mos nfet_01v8 XMBC 69.5 29.4 0.6 8 1 top]
-    buf_band p 69.4 28.0 79.0 28.5 1
+    rect m1 [expr {[sx $db 1] - 0.115}] 26.05 [expr {[sx $db 1] + 0.115}] [dict get $db d0]
+    gates $db 0 0 top
+    buf_gstub $db top [expr {([sx $db 0] + [sx $db 1]) / 2.0}] $ypb
+    rect m1 50.85 30.85 [expr {[sx $db 0] + 0.115}] 31.15
+    set dd [mos nfet_01v8 XMBC 69.5 29.4 0.6 8 1 top]
+    band p 69.4 28.0 79.0 28.5 1
     rect m1 79.0 28.1 [expr {$W - $r0}] 28.4
     buf_strip $dd 0 [expr {[dict get $dd d0] - 0.2}] 1
-    rect m1 [expr {[buf_sx $dd 0] - 0.115}] 28.25 [expr {[buf_sx $dd 0] + 0.115}] [dict get $dd d0]
-    set ygd [buf_gates $dd 0 0 top "" [expr {[buf_sx $dd 1] + 0.115}]]
-    rect m1 [expr {[buf_sx $dd 1] - 0.115}] [dict get $dd d0] [expr {[buf_sx $dd 1] + 0.115}] $ygd
-    cut12 [buf_sx $dd 1] 30.4
-    buf_lane [expr {[buf_sx $db 0] - 0.2}] [expr {[buf_sx $dd 1] + 0.2}] 30.4
+    rect m1 [expr {[sx $dd 0] - 0.115}] 28.25 [expr {[sx $dd 0] + 0.115}] [dict get $dd d0]
+    set ygd [gates $dd 0 0 top "" [expr {[sx $dd 1] + 0.115}]]
+    rect m1 [expr {[sx $dd 1] - 0.115}] [dict get $dd d0] [expr {[sx $dd 1] + 0.115}] $ygd
+    cut12 [sx $dd 1] 30.4
+    buf_lane [expr {[sx $db 0] - 0.2}] [expr {[sx $dd 1] + 0.2}] 30.4
 
     # OUTPUT SINK: 12 x W 6 L 6 in two rows of six; shared strips through a two-lane channel
-    set na [buf_mos nfet_01v8 XMN3a 61.8 1.3 6 6 6 bot]
-    set nb [buf_mos nfet_01v8 XMN3b 61.8 9.47 6 6 6 top]
+    set na [mos nfet_01v8 XMN3a 61.8 1.3 6 6 6 bot]
+    set nb [mos nfet_01v8 XMN3b 61.8 9.47 6 6 6 top]
     set yv 8.25; set yu 9.05
     for {set k 0} {$k <= 6} {incr k} {
-        set x [buf_sx $na $k]
+        set x [sx $na $k]
         rect m1 [expr {$x - 0.115}] [dict get $na d1] [expr {$x + 0.115}] [dict get $nb d0]
         cut12 $x [expr {$k % 2 ? $yu : $yv}]
     }
-    buf_lane [expr {[buf_sx $na 0] - 0.2}] [expr {$W - 0.375}] $yv
+    buf_lane [expr {[sx $na 0] - 0.2}] [expr {$W - 0.375}] $yv
     cut12 [expr {$W - 0.375}] $yv
-    buf_lane [expr {[buf_sx $na 1] - 0.2}] [expr {[buf_sx $na 5] + 0.2}] $yu
-    buf_gates $na 0 5 bot [expr {$xg - 0.15}]
-    buf_gates $nb 0 5 top [expr {$xg - 0.15}]
+    buf_lane [expr {[sx $na 1] - 0.2}] [expr {[sx $na 5] + 0.2}] $yu
+    gates $na 0 5 bot [expr {$xg - 0.15}]
+    gates $nb 0 5 top [expr {$xg - 0.15}]
     rect m1 [expr {$xg - 0.15}] [expr {[dict get $na d0] - 0.39}] [expr {$xg + 0.15}] [expr {[dict get $nb d1] + 0.39}]
     cut12 $xg $yd2
-    buf_band p 60.0 [expr {$r0 + 0.5}] 60.5 17.2
-    buf_band p 60.5 16.7 [expr {$W - $r0 - 0.5}] 17.2
+    band p 60.0 [expr {$r0 + 0.5}] 60.5 17.2
+    band p 60.5 16.7 [expr {$W - $r0 - 0.5}] 17.2
 
     # OUTPUT SOURCE: 12 x W 4 L 2 on PB, one row; sources up to the well's VDDA band
-    set dp [buf_mos pfet_01v8_lvt XMO 63.8 19.6 4 2 12 bot]
+    set dp [mos pfet_01v8_lvt XMO 63.8 19.6 4 2 12 bot]
     rect nwell 62.2 18.0 96.5 26.6
-    buf_ring n 62.5 18.3 96.2 26.3
-    buf_band n 63.0 25.8 95.7 26.3 1
+    bandring n 62.5 18.3 96.2 26.3
+    band n 63.0 25.8 95.7 26.3 1
     for {set k 0} {$k <= 12} {incr k 2} { buf_strip $dp $k 26.05 1 }
     for {set k 1} {$k <= 12} {incr k 2} { buf_strip $dp $k 22.1 }
-    buf_lane [expr {[buf_sx $dp 1] - 0.2}] [expr {[buf_sx $dp 11] + 0.2}] 22.1 1.2
-    set yq [buf_gates $dp 0 11 bot [expr {$xg - 0.15}]]
+    buf_lane [expr {[sx $dp 1] - 0.2}] [expr {[sx $dp 11] + 0.2}] 22.1 1.2
+    set yq [gates $dp 0 11 bot [expr {$xg - 0.15}]]
     cut12 $xg [expr {$yq + 0.115}]
     rect m2 [expr {$xg - 0.25}] [expr {$yq - 0.05}] [expr {$xg + 0.25}] [expr {$ypb + 0.25}]
 

@@ -1,12 +1,3 @@
-# Bounding box (um) of the material of one layer inside a box
-proc meas {layer bb} {
-    box {*}[lmap v $bb {format %.3fum $v}]
-    select clear
-    select area $layer
-    set r [lmap v [select bbox] {expr {round($v * [cif scale out] * 1000) / 1000.0}}]
-    select clear
-    return $r
-}
 
 # A transistor with its gate contacts on top (t) or bottom (b); records its strips and gate pads
 proc fet {n kind x y w l nf g} {

@@ -1,46 +1,4 @@
-proc r5 {v} { return [expr {round($v * 200) / 200.0}] }
-
-# TRANSISTOR
-proc mos {model name x y w l nf {pads both}} {
-    set top [expr {$pads ne "bot"}]
-    set bot [expr {$pads ne "top"}]
-    lassign [device sky130_fd_pr__$model $name $x $y w $w l $l nf $nf guard 0 \
-        topc $top botc $bot] x1 y1 x2 y2
-    set x1 [r5 $x1]; set y1 [r5 $y1]; set x2 [r5 $x2]; set y2 [r5 $y2]
-    set p [string match p* $model]
-    set m [expr {$p ? 0.5 : 0.44}]
-    if {$top && $bot} {
-        set d0 [expr {($y1 + $y2 - $w) / 2.0}]
-    } elseif {$top} {
-        set d0 [expr {$y2 - $m - $w}]
-    } else {
-        set d0 [expr {$y1 + $m}]
-    }
-    set xs {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend xs [r5 [expr {($x1 + $x2) / 2.0 + ($k - $nf / 2.0) * ($l + 0.29)}]]
-    }
-    return [dict create xs $xs d0 [r5 $d0] d1 [r5 [expr {$d0 + $w}]] \
-        po [expr {$p ? 0.205 : 0.16}] x1 $x1 x2 $x2]
-}
-
-proc sx {d k} { return [lindex [dict get $d xs] $k] }
-
-# GATE STRAP
-proc gates {d f1 f2 side} {
-    set po [dict get $d po]
-    if {$side eq "top"} {
-        set y1 [expr {[dict get $d d1] + $po}]
-        set y2 [expr {$y1 + 0.23}]
-        set yo $y2
-    } else {
-        set y2 [expr {[dict get $d d0] - $po}]
-        set y1 [expr {$y2 - 0.23}]
-        set yo $y1
-    }
-    rect m1 [expr {[sx $d $f1] + 0.165}] $y1 [expr {[sx $d [expr {$f2 + 1}]] - 0.165}] $y2
-    return $yo
-}
+# felt_ota: the integrator's OTA, drawn with its dummies, taps and guard rings
 
 # GATE VIA
 proc gvia {d f1 f2 side x} {
@@ -118,26 +76,6 @@ proc vv {from to x1 y1 x2 y2} {
 
 proc v23 {x y1 y2} { vv m2 m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
 
-# TAPS
-proc band {t x1 y1 x2 y2} {
-    rect [expr {$t eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set c [expr {($y1 + $y2) / 2.0}]
-        rect [expr {$t eq "p" ? "psc" : "nsc"}] [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]
-    } else {
-        set c [expr {($x1 + $x2) / 2.0}]
-        rect [expr {$t eq "p" ? "psc" : "nsc"}] [expr {$c - 0.085}] [expr {$y1 + 0.2}] [expr {$c + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
-
-proc ring {t x1 y1 x2 y2} {
-    band $t $x1 $y1 $x2 [expr {$y1 + 0.5}]
-    band $t $x1 [expr {$y2 - 0.5}] $x2 $y2
-    band $t $x1 [expr {$y1 + 0.5}] [expr {$x1 + 0.5}] [expr {$y2 - 0.5}]
-    band $t [expr {$x2 - 0.5}] [expr {$y1 + 0.5}] $x2 [expr {$y2 - 0.5}]
-}
-
 proc draw_felt_ota {} {
     load felt_ota
     set yn 3.2
@@ -164,7 +102,7 @@ proc draw_felt_ota {} {
     set r1 [mos pfet_01v8_lvt MP1 3.0 [expr {[dict get $r2 d1] + 1.8}] 10 2.5 10]
     set yt [dict get $r1 d1]
     rect nwell 1.4 9.6 33.15 [expr {$yt + 2.1}]
-    ring n 1.7 9.9 32.85 [expr {$yt + 1.8}]
+    bandring n 1.7 9.9 32.85 [expr {$yt + 1.8}]
     foreach r [list $r1 $r2] dr {{2 8} {4 6}} xr {{4 6} {2 8}} {
         set d0 [dict get $r d0]
         lane $r {0 1 3 5 7 9 10} [expr {$d0 + 1.0}] [expr {$d0 + 1.8}] "" 32.6
@@ -279,7 +217,7 @@ proc draw_felt_ota {} {
     band p 52.0 0.75 52.5 [expr {$yn + 10.2}]
     band n 1.7 [expr {$H - 2.1}] [expr {$W - 1.7}] [expr {$H - 1.6}]
     via li m1 2.0 [expr {$H - 1.935}] [expr {$W - 2.0}] [expr {$H - 1.765}]
-    ring p 0.25 0.25 [expr {$W - 0.25}] [expr {$H - 0.25}]
+    bandring p 0.25 0.25 [expr {$W - 0.25}] [expr {$H - 0.25}]
     via li m1 1.0 0.415 [expr {$W - 1.0}] 0.585
     pin m1 0 0 $W 2.5 VSS
     pin m1 0 [expr {$H - 2.5}] $W $H VDDA

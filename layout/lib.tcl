@@ -111,3 +111,89 @@ proc hwire {layer x1 x2 y w} {
 proc vwire {layer x y1 y2 w} {
     rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
 }
+
+# Bounding box (um) of one layer's material inside a box
+proc meas {layer bb} {
+    box {*}[lmap v $bb {format %.3fum $v}]
+    select clear
+    select area $layer
+    set r [lmap v [select bbox] {expr {round($v * [cif scale out] * 1000) / 1000.0}}]
+    select clear
+    return $r
+}
+
+# A value on the 5 nm grid
+proc r5 {v} { return [expr {round($v * 200) / 200.0}] }
+
+# A kit MOS with gate contacts on top, bottom or both; returns its strips' x (xs), its
+# diffusion bottom and top (d0 d1), its gate overhang (po) and its outline's x (x1 x2)
+proc mos {model name x y w l nf {pads both}} {
+    set top [expr {$pads ne "bot"}]
+    set bot [expr {$pads ne "top"}]
+    lassign [device sky130_fd_pr__$model $name $x $y w $w l $l nf $nf guard 0 \
+        topc $top botc $bot] x1 y1 x2 y2
+    set x1 [r5 $x1]; set y1 [r5 $y1]; set x2 [r5 $x2]; set y2 [r5 $y2]
+    set p [string match p* $model]
+    set m [expr {$p ? 0.5 : 0.44}]
+    if {$top && $bot} {
+        set d0 [expr {($y1 + $y2 - $w) / 2.0}]
+    } elseif {$top} {
+        set d0 [expr {$y2 - $m - $w}]
+    } else {
+        set d0 [expr {$y1 + $m}]
+    }
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend xs [r5 [expr {($x1 + $x2) / 2.0 + ($k - $nf / 2.0) * ($l + 0.29)}]]
+    }
+    return [dict create xs $xs d0 [r5 $d0] d1 [r5 [expr {$d0 + $w}]] \
+        po [expr {$p ? 0.205 : 0.16}] x1 $x1 x2 $x2]
+}
+
+# x of strip k of a MOS from mos
+proc sx {d k} { return [lindex [dict get $d xs] $k] }
+
+# Gate strap over fingers f1..f2 on the contact side, from xa to xb when given; returns
+# its outer edge
+proc gates {d f1 f2 side {xa ""} {xb ""}} {
+    set po [dict get $d po]
+    if {$side eq "top"} {
+        set y1 [expr {[dict get $d d1] + $po}]
+        set y2 [expr {$y1 + 0.23}]
+        set yo $y2
+    } else {
+        set y2 [expr {[dict get $d d0] - $po}]
+        set y1 [expr {$y2 - 0.23}]
+        set yo $y1
+    }
+    set a [expr {$xa eq "" ? [sx $d $f1] + 0.165 : $xa}]
+    set b [expr {$xb eq "" ? [sx $d [expr {$f2 + 1}]] - 0.165 : $xb}]
+    rect m1 $a $y1 $b $y2
+    return $yo
+}
+
+# Tap band: p (substrate) or n (well) on li with contacts; met1 and mcon too when m
+proc band {t x1 y1 x2 y2 {m 0}} {
+    rect ${t}sd $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set c [expr {($y1 + $y2) / 2.0}]
+        set cb [list [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]]
+    } else {
+        set c [expr {($x1 + $x2) / 2.0}]
+        set cb [list [expr {$c - 0.085}] [expr {$y1 + 0.2}] [expr {$c + 0.085}] [expr {$y2 - 0.2}]]
+    }
+    rect ${t}sc {*}$cb
+    if {$m} {
+        rect m1 $x1 $y1 $x2 $y2
+        rect mcon {*}$cb
+    }
+}
+
+# A ring of 0.5 um tap bands inside a rectangle
+proc bandring {t x1 y1 x2 y2 {m 0}} {
+    band $t $x1 $y1 $x2 [expr {$y1 + 0.5}] $m
+    band $t $x1 [expr {$y2 - 0.5}] $x2 $y2 $m
+    band $t $x1 [expr {$y1 + 0.5}] [expr {$x1 + 0.5}] [expr {$y2 - 0.5}] $m
+    band $t [expr {$x2 - 0.5}] [expr {$y1 + 0.5}] $x2 [expr {$y2 - 0.5}] $m
+}
