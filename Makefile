@@ -22,6 +22,8 @@ build/netlist/%.spice: xschem/%.sch
 # LAYOUT
 # The core drawn by its Magic script; the GDS and Magic's own files stay in build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Cores for the runs outside CI (make mismatch JOBS=3); signoff's own choice when unset
+SIMJ := $(if $(JOBS),-j $(JOBS))
 
 LEAVES_DRAWN := felt_bias felt_ladder felt_buf
 # The core's leaves written alone too, for the model bench's block decks
@@ -30,18 +32,17 @@ CORE_DRAWN := felt_ota felt_rst felt_cmp
 layout: build/layout/felt.gds build/netlist/felt.spice build/netlist/felt4.spice build/netlist/felt_core.spice $(CORE_DRAWN:%=build/layout/%.gds)
 
 # The macro: the drawn core and leaves placed and wired by layout/felt.tcl
-build/layout/felt.gds: layout/felt.tcl build/layout/felt_core.gds $(LEAVES_DRAWN:%=build/layout/%.gds)
-	rm -f $@
+build/layout/felt.gds: layout/felt.tcl layout/macro.tcl build/layout/felt_core.gds $(LEAVES_DRAWN:%=build/layout/%.gds)
+	rm -f $@ build/lef/$(notdir $(basename $@)).lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/felt.tcl >felt.log 2>&1
 	@test -s $@ || { echo "magic wrote no felt.gds"; tail -20 build/layout/felt.log; exit 1; }
 
 # The macro's LEF, written by Magic from its GDS
 lef: build/lef/felt.lef
 
-build/lef/felt.lef: build/layout/felt.gds layout/lef.tcl
-	@mkdir -p build/lef
-	cd build/lef && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl >magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no felt.lef"; tail -20 build/lef/magic.log; exit 1; }
+# The macro scripts write each LEF beside the GDS, while the pins' class and use are known
+build/lef/felt.lef: build/layout/felt.gds
+	@test -s $@ || { echo "magic wrote no felt.lef"; tail -20 build/layout/felt.log; exit 1; }
 
 build/layout/felt_core.gds: layout/felt_core.tcl layout/lib.tcl $(CORE_CELLS:%=layout/%.tcl)
 	@mkdir -p build/layout
@@ -162,8 +163,8 @@ build/crossings/%.log:
 # input offsets of the OTA, the buffer and the comparator from their block benches.
 mismatch: all
 	rm -rf build/mismatch && mkdir -p build/mismatch
-	signoff sim signoff/felt.toml ota_op buf_loop cmp_dc --corner tt --schematic --samples 30 --out build/mismatch/offsets | tee build/mismatch/offsets.log
-	signoff sim signoff/felt.toml convert supply ripple detuned stability --corner tt --samples 30 --out build/mismatch/rows | tee build/mismatch/rows.log
+	signoff sim signoff/felt.toml ota_op buf_loop cmp_dc --corner tt --schematic --samples 30 $(SIMJ) --out build/mismatch/offsets | tee build/mismatch/offsets.log
+	signoff sim signoff/felt.toml convert supply ripple detuned stability --corner tt --samples 30 $(SIMJ) --out build/mismatch/rows | tee build/mismatch/rows.log
 
 # HELD-OUT RESISTANCES
 # The model and the transistors at 330 kOhm and 4.7 MOhm, which neither the trim nor
@@ -181,20 +182,30 @@ sensorfault: all
 
 build/sensorfault/%.log:
 	@mkdir -p build/sensorfault
-	signoff sim signoff/felt.toml sensorfault --corner $* --out build/sensorfault/$* >$@ 2>&1; \
+	signoff sim signoff/felt.toml sensorfault --corner $* $(SIMJ) --out build/sensorfault/$* >$@ 2>&1; \
 	  code=$$?; cat $@; exit $$code
 
 # RESET SWITCH AT HALF WIDTH
-# The 1 MOhm ramp of the supply bench with the switch's two devices at half their
-# width, against the full switch (design review R2).
+# The 1 MOhm ramp of the supply bench on the drawn macro with the switch's two devices
+# drawn at half their width (a copy of felt_rst.tcl with the nfet's fingers 1.25 um and
+# the pfet's 0.5 um), against the macro as drawn (design review R2). The copy's reset
+# switch is extracted alone first and must hold the two narrow fingers of each device.
 halfswitch: all
-	rm -rf build/halfswitch && mkdir -p build/halfswitch/netlist
-	cp build/netlist/*.spice build/halfswitch/netlist/
-	sed -i -e '/^XMSN /s/W=5 /W=2.5 /' -e '/^XMSP /s/W=2 /W=1 /' build/halfswitch/netlist/felt_rst.spice
-	grep -q "^XMSN .* W=2.5 " build/halfswitch/netlist/felt_rst.spice
-	grep -q "^XMSP .* W=1 " build/halfswitch/netlist/felt_rst.spice
-	signoff sim signoff/felt.toml supply --corner tt --schematic --out build/halfswitch/full | tee build/halfswitch/full.log
-	signoff sim signoff/felt.toml supply --corner tt --schematic -D netlist=build/halfswitch/netlist --out build/halfswitch/half | tee build/halfswitch/half.log
+	rm -rf build/halfswitch && mkdir -p build/halfswitch/src build/halfswitch/layout
+	cp layout/*.tcl build/halfswitch/src/
+	sed -i -e 's/^    set hn 1.25$$/    set hn 0.625/' -e '/XMSP/s/ 1 0.35 nf 2/ 0.5 0.35 nf 2/' build/halfswitch/src/felt_rst.tcl
+	grep -q "^    set hn 0.625$$" build/halfswitch/src/felt_rst.tcl
+	grep -q "XMSP .* 0.5 0.35 nf 2" build/halfswitch/src/felt_rst.tcl
+	cp build/layout/felt_bias.gds build/layout/felt_ladder.gds build/layout/felt_buf.gds build/halfswitch/layout/
+	cd build/halfswitch/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../src/felt_core.tcl >core.log 2>&1
+	cd build/halfswitch/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../src/felt.tcl >felt.log 2>&1
+	test -s build/halfswitch/layout/felt.gds
+	mkdir -p build/halfswitch/rst && cd build/halfswitch/rst && CELL=felt_rst magic -dnull -noconsole -rcfile $(MAGICRC) ../src/cell.tcl >draw.log 2>&1 \
+	  && CELL=felt_rst magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl >extract.log 2>&1
+	test "$$(grep -c 'nfet_01v8_lvt .*w=1.25 l=0.25' build/halfswitch/rst/felt_rst.spice)" = 2
+	test "$$(grep -c 'pfet_01v8 .*w=0.5 l=0.35' build/halfswitch/rst/felt_rst.spice)" = 2
+	signoff sim signoff/felt.toml supply --corner tt $(SIMJ) --out build/halfswitch/full | tee build/halfswitch/full.log
+	signoff sim signoff/felt.toml supply --corner tt $(SIMJ) -D layout=build/halfswitch/layout --out build/halfswitch/half | tee build/halfswitch/half.log
 
 # TESTS
 test: all
@@ -205,7 +216,7 @@ test: all
 	@tclsh scripts/summary.tcl $(RESULTS)
 
 # Own tests of the measurements: tcltest file and its result's name
-OWN_TESTS := measure:measure flow:flow-reports model:model-measure logic:logic-measure demo:demo-trim
+OWN_TESTS := measure:measure flow:flow-reports lef:lef-pins model:model-measure logic:logic-measure demo:demo-trim
 
 own-tests:
 	@mkdir -p build/test

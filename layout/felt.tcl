@@ -1,5 +1,7 @@
+# The macro felt: its four drawn parts placed and wired, written as felt.gds and its LEF
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
+source [file join $here macro.tcl]
 
 # The drawn parts, as their own scripts wrote them in this folder
 gds readonly true
@@ -30,65 +32,27 @@ set buf_h 48.03
 # and one row of parts with their pins facing the channel: ladder, bias, buffer (turned
 # so that its output stage faces the bias, 60 um and more from the ladder and Cint),
 # then the core.
-set yvss 1.5      ;# VSS ring, bottom side
+set yvss 0.0      ;# VSS ring, bottom side: the boundary
 set yvdd 5.0      ;# VDDA ring, bottom side
-set ring 2.5      ;# ring width
-set pitch 1.2
-set yt0 9.5       ;# lowest track
-set tracks {INN SHIELD_LOW VSR VG SHIELD_HIGH VSTART VSTOP PB NB}
-set k 0
-foreach net $tracks {
-    set t($net) [expr {$yt0 + $k * $pitch}]
-    incr k
-}
-set ybase [expr {$yt0 + $k * $pitch + 1.5}]   ;# the parts' pin edge
+set ringw 2.5     ;# ring width
+set ybase [expr {[tracks 9.5 1.2 {INN SHIELD_LOW VSR VG SHIELD_HIGH VSTART VSTOP PB NB}] + 1.5}]
 
 set xl 9.0
 set xbias [expr {$xl + $ladder_w + 6.0}]
 set xbuf [expr {$xbias + $bias_w + 6.0}]
 set xcore [expr {$xbuf + $buf_w + 10.0}]
-set width [expr {$xcore + $core_w + 9.0}]
-set height [expr {$ybase + max($core_h, $ladder_h) + 9.0}]
+boundary [expr {$xcore + $core_w + 9.0}] [expr {$ybase + max($core_h, $ladder_h) + 9.0}]
 
 # PLACEMENT
-proc flip {name} {
-    select cell $name
-    upsidedown
-    select clear
-}
-place felt_ladder xlad $xl $ybase
-flip xlad
-place felt_bias xbias $xbias $ybase
-flip xbias
-place felt_buf xbuf $xbuf $ybase 180
-place felt_core xcore $xcore $ybase
-
-# Pin x in macro coordinates: ladder and bias flipped upside down, buffer turned round
-proc at {part net} {
-    switch $part {
-        core   { return [expr {$::xcore + $::core($net)}] }
-        ladder { return [expr {$::xl + $::ladder($net)}] }
-        bias   { return [expr {$::xbias + $::bias($net)}] }
-        buf    { return [expr {$::xbuf + $::buf_w - $::buf($net)}] }
-    }
-}
-
-# A part's pin down to its track, with the via onto the track
-proc drop {part net {track ""}} {
-    if {$track eq ""} { set track $net }
-    set x [at $part $net]
-    vwire m2 $x [expr {$::ybase + 0.5}] $::t($track) 0.5
-    cut m2 m3 $x $::t($track)
-    return $x
-}
+# Ladder and bias upside down, buffer turned round, so that every pin edge faces the channel
+set yp [expr {$ybase + 0.5}]
+part ladder xlad felt_ladder $xl $ybase $ladder_w $ladder_h flip $yp ladder
+part bias xbias felt_bias $xbias $ybase $bias_w $bias_h flip $yp bias
+part buf xbuf felt_buf $xbuf $ybase $buf_w $buf_h turn $yp buf
+part core xcore felt_core $xcore $ybase $core_w $core_h up $yp core
 
 # TRACKS
 # Each net's track runs between its outermost drops.
-proc track {net xs} {
-    set xs [lsort -real $xs]
-    hwire m3 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $::t($net) 0.6
-}
-
 track PB [list [drop bias PB] [drop buf PB] [drop core PB]]
 track NB [list [drop bias NB] [drop buf NB] [drop core NB]]
 track VSTART [list [drop ladder VSTART] [drop core VSTART]]
@@ -130,12 +94,12 @@ hwire m3 [expr {[at buf INN] + 0.25}] [expr {$xinn - 0.25}] $t(INN) 0.6
 cut m2 m3 $xinn $t(INN)
 vwire m2 $xinn 0.5 $t(INN) 0.5
 rect m2 [expr {$xdrv + 0.9}] 0 [expr {$xinn + 0.25}] 0.8
-pin m2 [expr {$xdrv - 1.0}] 0 [expr {$xdrv + 1.0}] 1.0 SNS_DRV
+edgepin m2 $xdrv 2.0 SNS_DRV output analog
 
 # VREF
 set x [at ladder VREF]
 vwire m2 $x 0 [expr {$ybase + 0.5}] 0.5
-pin m2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0 VREF
+edgepin m2 $x 0.5 VREF input analog
 
 # SNS_IN
 # From the core's channel on met4, beside Cint's top-plate spine, down past the tracks,
@@ -144,38 +108,26 @@ set xsn [expr {$xcore + 126.5}]
 vwire m4 $xsn [expr {$t(INN) - 1.0}] [expr {$ysn + 0.6}] 1.2
 cut m3 m4 $xsn [expr {$t(INN) - 1.0}]
 vwire m3 $xsn 0 [expr {$t(INN) - 0.6}] 0.8
-pin m3 [expr {$xsn - 0.4}] 0 [expr {$xsn + 0.4}] 1.0 SNS_IN
+edgepin m3 $xsn 0.8 SNS_IN inout analog
 
 # CONTROLS AND CMP
 foreach net {SEL RST DLY1 DLY0} {
     set x [at core $net]
     vwire m2 $x 0 [expr {$ybase + 0.5}] 0.28
-    pin m2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 1.0 $net
+    edgepin m2 $x 0.28 $net input signal
 }
 # CMP leaves the comparator's right side inside the core and comes straight down.
 set ycmp [expr {$ybase + 6.0 + 12.6}]
 set xcmp [expr {$xcore + 205.8}]
 hwire m2 [expr {$xcore + 204.8}] $xcmp $ycmp 0.32
 vwire m2 $xcmp 0 $ycmp 0.32
-pin m2 [expr {$xcmp - 0.16}] 0 [expr {$xcmp + 0.16}] 1.0 CMP
+edgepin m2 $xcmp 0.32 CMP output signal
 
 # RINGS
-# VSS outside, VDDA inside, on met4; every part's rails join them on met2.
-proc ring {x1 y1 x2 y2 w} {
-    rect m4 $x1 $y1 $x2 [expr {$y1 + $w}]
-    rect m4 $x1 [expr {$y2 - $w}] $x2 $y2
-    rect m4 $x1 $y1 [expr {$x1 + $w}] $y2
-    rect m4 [expr {$x2 - $w}] $y1 $x2 $y2
-}
-ring $yvss $yvss [expr {$width - $yvss}] [expr {$height - $yvss}] $ring
-ring $yvdd $yvdd [expr {$width - $yvdd}] [expr {$height - $yvdd}] $ring
+# VSS outside, VDDA inside, on met4, each the supply's pin; every part's rails join them on met2.
+ring VSS $yvss $ringw
+ring VDDA $yvdd $ringw
 
-proc join_rail {x net} {
-    set y [expr {($net eq "VSS" ? $::yvss : $::yvdd) + $::ring / 2.0}]
-    vwire m2 $x $y [expr {$::ybase + 0.5}] 1.6
-    via m2 m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    box2 m3 $x $y 0.8 0.8
-}
 join_rail [at ladder VSS] VSS
 foreach part {bias buf} {
     join_rail [at $part VSS] VSS
@@ -191,22 +143,10 @@ foreach net {VSS VDDA} {
 foreach net {SHIELD_LOW SHIELD_HIGH} {
     cut m2 m3 [expr {$xs1 + 0.3}] $t($net)
 }
-vwire m2 [expr {$xs1 + 0.3}] [expr {$yvss + $ring / 2.0}] $t(SHIELD_HIGH) 0.5
+vwire m2 [expr {$xs1 + 0.3}] [expr {$yvss + $ringw / 2.0}] $t(SHIELD_HIGH) 0.5
 via m2 m4 [expr {$xs1 - 0.3}] [expr {$yvss + 0.65}] [expr {$xs1 + 0.9}] [expr {$yvss + 1.85}]
-box2 m3 [expr {$xs1 + 0.3}] [expr {$yvss + $ring / 2.0}] 0.8 0.8
-
-# Supply pins at the right-hand corner: VSS on the outer ring, VDDA brought under it on met3
-set xp [expr {$width - $yvss - $ring / 2.0}]
-rect m4 [expr {$xp - 1.0}] 0 [expr {$xp + 1.0}] $yvss
-pin m4 [expr {$xp - 1.0}] 0 [expr {$xp + 1.0}] 1.0 VSS
-set xp [expr {$width - $yvdd - $ring / 2.0}]
-set y [expr {$yvdd + $ring / 2.0}]
-box2 m3 $xp $y 1.0 1.0
-via m3 m4 [expr {$xp - 0.6}] [expr {$y - 0.6}] [expr {$xp + 0.6}] [expr {$y + 0.6}]
-vwire m3 $xp 0 $y 2.0
-pin m3 [expr {$xp - 1.0}] 0 [expr {$xp + 1.0}] 1.0 VDDA
+box2 m3 [expr {$xs1 + 0.3}] [expr {$yvss + $ringw / 2.0}] 0.8 0.8
 
 # OUTPUT
-select top cell
-gds write felt.gds
+write_macro felt
 quit -noprompt

@@ -5,11 +5,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A port: a labelled rectangle of metal, made a port of the edit cell
-proc pin {layer x1 y1 x2 y2 name} {
+# A port: a labelled rectangle of metal, made a port of the edit cell, with its class
+# (input output inout) and use (signal analog power ground) when given
+proc pin {layer x1 y1 x2 y2 name {class ""} {use ""}} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
+    if {$class ne ""} { port $name class $class }
+    if {$use ne ""} { port $name use $use }
 }
 
 # A kit device from its generator, its origin at (x, y); returns its bounding box in um

@@ -190,22 +190,36 @@ controller alone had 2.63 ns and 0.16 ns).
 ![felt layout](doc/plots/felt_layout.png)
 
 `make layout` draws every part by its own Magic script and then places and wires them
-into the macro `felt` (`layout/felt.tcl`): 525 x 158 um, 83,071 um2. The ladder, the
-bias and the buffer stand in one row left of the core, each turned so that its pins
-face a channel of met3 tracks along the bottom, and every pin of the macro is on the
-bottom edge below the VSS and VDDA rings (met4). `make lef` writes the macro's LEF
-from Magic (`layout/lef.tcl`), and `signoff/felt_macro.toml` checks it. GDS, LEF and
-extractions stay in `build/`. The picture is made by `make layout-png`
+into the macro `felt` (`layout/felt.tcl`, with the placement and wiring procs it shares
+with felt4 in `layout/macro.tcl`): 575.46 x 160.48 um, 92,350 um2, its origin at (0, 0)
+and both sides on the stock flow's placement grid (0.46 um sites, 2.72 um rows). The
+ladder, the bias and the buffer stand in one row left of the core, each turned so that
+its pins face a channel of met3 tracks along the bottom, and every signal pin of the
+macro is on the bottom edge, passing under the VSS and VDDA rings (met4); the VSS ring's
+outer edge is the boundary. Each supply's pin is its whole ring, on met4, where the
+stock power grids connect to a macro. `make lef` gives the LEF that the macro script
+writes beside the GDS (Magic's `lef write -hide -pinonly`): every signal pin is its 1 um
+deep shape at the edge with its direction and use, and the rest of the macro is
+obstruction. `signoff/felt_macro.toml` lists the LEF, and the own LEF test
+(`tests/lef.test`, `scripts/lefcheck.tcl`) reads it into OpenROAD with the kit's
+technology LEF and compares each pin's direction and use with the table below. GDS,
+LEF and extractions stay in `build/`. The picture is made by `make layout-png`
 (`scripts/layout_png.py`, KLayout) from the layout of this commit.
 
-| pin | layer | x, um | |
-|---|---|---|---|
-| VREF | met2 | 86.1 | ladder's top, through the link resistor |
-| SNS_DRV | met2 | 186.4 | buffer's output, 2 um wide; the buffer's INN meets it here on its own line |
-| SNS_IN | met3 | 402.9 | summing node, from the core's channel on met4 |
-| SEL, CMP, RST, DLY1, DLY0 | met2 | 423.2, 482.2, 483.8, 484.8, 485.8 | VDDA logic |
-| VDDA | met3 | 521.5 | inner ring |
-| VSS | met4 | 525.0 | outer ring |
+### Pins of felt
+
+| pin | direction | use | layer | x, um | |
+|---|---|---|---|---|---|
+| VDDA | inout | power | met4 | ring | inner ring, 5.0 um from the boundary, 2.5 um wide |
+| VSS | inout | ground | met4 | ring | outer ring, the boundary, 2.5 um wide |
+| VREF | input | analog | met2 | 86.1 | ladder's top, through the link resistor |
+| SNS_DRV | output | analog | met2 | 233.9 | buffer's output, 2 um wide; the buffer's INN meets it here on its own line |
+| SNS_IN | inout | analog | met3 | 450.4 | summing node, from the core's channel on met4 |
+| SEL | input | signal | met2 | 470.7 | VDDA logic |
+| CMP | output | signal | met2 | 529.7 | VDDA logic |
+| RST | input | signal | met2 | 531.3 | VDDA logic |
+| DLY1 | input | signal | met2 | 532.3 | VDDA logic |
+| DLY0 | input | signal | met2 | 533.3 | VDDA logic |
 
 The placement keeps the layout rules of the plan:
 
