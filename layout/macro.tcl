@@ -105,3 +105,148 @@ proc write_macro {name} {
     file mkdir ../lef
     lef write ../lef/$name.lef -hide -pinonly
 }
+
+# FELT'S PARTS
+# x of each pin on a part's pin edge, in the part's own coordinates; the core's pins are on
+# its bottom edge, the leaves' on their top edge, which faces down once placed.
+array set core {PB 133.0 NB 134.6 VSTOP 137.14 VSTART 138.34 SEL 146.74
+                RST 207.34 DLY1 208.34 DLY0 209.34 VSS 238.34 VDDA 241.34}
+array set ladder {VSTART 11.46 VG 13.94 VSTOP 56.1 VSR 58.58 VREF 77.1 VSS 42.5}
+array set bias {VDDA 3.0 PB 10.41 NB 28.06 VSS 45.0}
+array set buf {INN 2.95 NB 33.0 INP 36.0 PB 39.0 OUT 80.0 VDDA 94.5 VSS 98.5}
+set core_w 242.34
+set core_h 129.0
+set ladder_w 85.0
+set ladder_h 118.0
+set bias_w 59.13
+set bias_h 25.3
+set buf_w 148.8
+set buf_h 48.03
+
+# One row with its pin edge at ybase, from xl: ladder, bias, buffer (turned so that its
+# output stage faces the bias, 60 um and more from the ladder and Cint), then the core,
+# gap um after the buffer. Ladder and bias lie upside down, so that every pin edge faces
+# the channel below.
+proc felt_row {xl gap} {
+    global ybase
+    set ::xl $xl
+    set ::xbias [expr {$xl + $::ladder_w + 6.0}]
+    set ::xbuf [expr {$::xbias + $::bias_w + 6.0}]
+    set ::xcore [expr {$::xbuf + $::buf_w + $gap}]
+    set yp [expr {$ybase + 0.5}]
+    part ladder xlad felt_ladder $xl $ybase $::ladder_w $::ladder_h flip $yp ladder
+    part bias xbias felt_bias $::xbias $ybase $::bias_w $::bias_h flip $yp bias
+    part buf xbuf felt_buf $::xbuf $ybase $::buf_w $::buf_h turn $yp buf
+    part core xcore felt_core $::xcore $ybase $::core_w $::core_h up $yp core
+}
+
+# Tracks of the bias lines and the ramp's reference levels, each between its outermost
+# drops; more holds the x of other parts' drops onto them (net x ...)
+proc felt_tracks {{more {}}} {
+    foreach {net parts} {PB {bias buf core} NB {bias buf core} VSTART {ladder core} VSTOP {ladder core}} {
+        set xs [lmap p $parts {drop $p $net}]
+        if {[dict exists $more $net]} { lappend xs {*}[dict get $more $net] }
+        track $net $xs
+    }
+}
+
+# The OTA's INN meets SNS_IN beside the reset switch, inside the core's channel; returns the
+# height of SNS_IN's joint there
+proc felt_inn_joint {} {
+    set xi [expr {$::xcore + 138.74}]
+    set ysn [expr {$::ybase + 6.0 + 59.79}]
+    vwire m2 $xi [expr {$ysn - 0.185}] [expr {$::ybase + 6.0 + 62.5}] 0.5
+    hwire m2 [expr {$xi - 0.25}] [expr {$::xcore + 140.04}] $ysn 0.37
+    return $ysn
+}
+
+# VG and VSR: a pair between two VSS shields from the ladder. VSR ends at the buffer's INP;
+# VG goes on to the core's channel, where it rises on met5 over the core to the OTA's
+# input, and on to xend when another part takes it there.
+proc felt_vg {{more {}}} {
+    global t
+    set xvg [expr {$::xcore + 134.0}]
+    track VSR [list [drop ladder VSR] [drop buf INP VSR]]
+    set xs [list [drop ladder VG] $xvg {*}$more]
+    track VG $xs
+    set yvg [expr {$::ybase + 6.0 + 80.66}]
+    foreach y [list $t(VG) $yvg] {
+        cut m3 m4 $xvg $y
+        box2 m4 $xvg $y 0.8 0.8
+        box2 via4 $xvg $y 0.8 0.8
+    }
+    vwire m5 $xvg $t(VG) $yvg 1.6
+    set xs1 [expr {[at ladder VG] - 2.0}]
+    set xs2 [expr {[lindex [lsort -real $xs] end] + 2.0}]
+    foreach net {SHIELD_LOW SHIELD_HIGH} {
+        hwire m3 $xs1 $xs2 $t($net) 0.6
+    }
+    # The shields end on VSS at their left ends.
+    foreach net {SHIELD_LOW SHIELD_HIGH} {
+        cut m2 m3 [expr {$xs1 + 0.3}] $t($net)
+    }
+    vwire m2 [expr {$xs1 + 0.3}] [expr {$::yvss + $::ringw / 2.0}] $t(SHIELD_HIGH) 0.5
+    via m2 m4 [expr {$xs1 - 0.3}] [expr {$::yvss + 0.65}] [expr {$xs1 + 0.9}] [expr {$::yvss + 1.85}]
+    box2 m3 [expr {$xs1 + 0.3}] [expr {$::yvss + $::ringw / 2.0}] 0.8 0.8
+}
+
+# SNS_DRV: the buffer's output straight down to its pin. The buffer's INN senses the
+# drive on a line of its own, so that no metal carrying the sensor currents lies inside
+# the loop: joined at the pin (sense "") or brought out as the pin named by sense, beside
+# SNS_DRV, for a Kelvin connection outside.
+proc felt_drive {sense} {
+    global t
+    set xdrv [at buf OUT]
+    vwire m2 $xdrv 0 [expr {$::ybase + 0.5}] 2.0
+    set xinn [expr {$xdrv + 2.2}]
+    drop buf INN
+    hwire m3 [expr {[at buf INN] + 0.25}] [expr {$xinn - 0.25}] $t(INN) 0.6
+    cut m2 m3 $xinn $t(INN)
+    if {$sense eq ""} {
+        vwire m2 $xinn 0.5 $t(INN) 0.5
+        rect m2 [expr {$xdrv + 0.9}] 0 [expr {$xinn + 0.25}] 0.8
+    } else {
+        set xinn [expr {$xinn + 0.5}]
+        hwire m3 [expr {$xinn - 0.75}] $xinn $t(INN) 0.6
+        cut m2 m3 $xinn $t(INN)
+        vwire m2 $xinn 0 $t(INN) 0.5
+        edgepin m2 $xinn 0.5 $sense input analog
+    }
+    edgepin m2 $xdrv 2.0 SNS_DRV output analog
+    return $xdrv
+}
+
+# VREF from the ladder's top straight down
+proc felt_vref {} {
+    set x [at ladder VREF]
+    vwire m2 $x 0 [expr {$::ybase + 0.5}] 0.5
+    edgepin m2 $x 0.5 VREF input analog
+}
+
+# The controls from the core straight down, and CMP from the comparator's right side
+proc felt_controls {} {
+    foreach net {SEL RST DLY1 DLY0} {
+        set x [at core $net]
+        vwire m2 $x 0 [expr {$::ybase + 0.5}] 0.28
+        edgepin m2 $x 0.28 $net input signal
+    }
+    set ycmp [expr {$::ybase + 6.0 + 12.6}]
+    set xcmp [expr {$::xcore + 205.8}]
+    hwire m2 [expr {$::xcore + 204.8}] $xcmp $ycmp 0.32
+    vwire m2 $xcmp 0 $ycmp 0.32
+    edgepin m2 $xcmp 0.32 CMP output signal
+}
+
+# The parts' rails to the rings; the core's supply straps come down from its bottom edge.
+proc felt_rails {} {
+    join_rail [at ladder VSS] VSS
+    foreach p {bias buf} {
+        join_rail [at $p VSS] VSS
+        join_rail [at $p VDDA] VDDA
+    }
+    foreach net {VSS VDDA} {
+        set x [at core $net]
+        vwire m2 $x [expr {$::ybase + 6.0}] [expr {$::ybase + 0.5}] 2.0
+        join_rail $x $net
+    }
+}
