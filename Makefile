@@ -26,10 +26,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIMJ := $(if $(JOBS),-j $(JOBS))
 
 LEAVES_DRAWN := felt_bias felt_ladder felt_buf
+LEAVES4_DRAWN := felt_mux felt_park
 # The core's leaves written alone too, for the model bench's block decks
 CORE_DRAWN := felt_ota felt_rst felt_cmp
 
-layout: build/layout/felt.gds build/netlist/felt.spice build/netlist/felt4.spice build/netlist/felt_core.spice $(CORE_DRAWN:%=build/layout/%.gds)
+layout: build/layout/felt.gds build/layout/felt4.gds build/netlist/felt.spice build/netlist/felt4.spice build/netlist/felt_core.spice $(CORE_DRAWN:%=build/layout/%.gds)
 
 # The macro: the drawn core and leaves placed and wired by layout/felt.tcl
 build/layout/felt.gds: layout/felt.tcl layout/macro.tcl build/layout/felt_core.gds $(LEAVES_DRAWN:%=build/layout/%.gds)
@@ -37,8 +38,18 @@ build/layout/felt.gds: layout/felt.tcl layout/macro.tcl build/layout/felt_core.g
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/felt.tcl >felt.log 2>&1
 	@test -s $@ || { echo "magic wrote no felt.gds"; tail -20 build/layout/felt.log; exit 1; }
 
-# The macro's LEF, written by Magic from its GDS
-lef: build/lef/felt.lef
+# The macro felt4: felt's parts with the multiplexer and the parking amplifier, placed
+# and wired by layout/felt4.tcl with the procs of layout/macro.tcl
+build/layout/felt4.gds: layout/felt4.tcl layout/macro.tcl build/layout/felt_core.gds $(LEAVES_DRAWN:%=build/layout/%.gds) $(LEAVES4_DRAWN:%=build/layout/%.gds)
+	rm -f $@ build/lef/felt4.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/felt4.tcl >felt4.log 2>&1
+	@test -s $@ || { echo "magic wrote no felt4.gds"; tail -20 build/layout/felt4.log; exit 1; }
+
+# The macros' LEFs, written by Magic beside their GDS
+lef: build/lef/felt.lef build/lef/felt4.lef
+
+build/lef/felt4.lef: build/layout/felt4.gds
+	@test -s $@ || { echo "magic wrote no felt4.lef"; tail -20 build/layout/felt4.log; exit 1; }
 
 # The macro scripts write each LEF beside the GDS, while the pins' class and use are known
 build/lef/felt.lef: build/layout/felt.gds
@@ -67,9 +78,10 @@ mimcheck:
 	tclsh scripts/mimcheck.tcl build/mimcheck/mim_unit.spice
 
 # The layouts' pictures for the README, outside CI (generated files, committed)
-layout-png: build/layout/felt_core.gds build/layout/felt.gds
+layout-png: build/layout/felt_core.gds build/layout/felt.gds build/layout/felt4.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt_core.gds doc/plots/felt_core_layout.png 1200 680
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt.gds doc/plots/felt_layout.png 1600 520
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/felt4.gds doc/plots/felt4_layout.png 1600 720
 
 # The datasheet's plots, outside CI (generated files, committed): from the last
 # `signoff run signoff/felt.toml` in build/signoff/felt and a leakage sweep over temperature.

@@ -55,7 +55,8 @@ set wr_vecnames
 save v(ON0) v(SEL) v(CMP) v(DONE) v(ERRO0) v(ERRO1) v(ERRO2) v(ERRO3) v(ERRS0) v(ERRS1) v(ERRS2) v(ERRS3)
 + v(FM0) v(FM1) v(FM2) v(FM3) v(end_run)
 stop when v(end_run) > 0.8
-tran 5n 80u 0 1n
+* 2 ns steps at most, as the other whole-circuit transients take
+tran 5n 80u 0 2n
 wrdata parked_short.dat v(ON0) v(SEL) v(CMP) v(DONE) v(ERRO0) v(ERRO1) v(ERRO2) v(ERRO3)
 + v(ERRS0) v(ERRS1) v(ERRS2) v(ERRS3) v(FM0) v(FM1) v(FM2) v(FM3)
 .endc

@@ -73,7 +73,8 @@ set wr_vecnames
 save v(DONE) v(START) v(COUNT0) v(COUNT1) v(COUNT2) v(COUNT3) v(ERRO0) v(ERRO1) v(ERRO2) v(ERRO3)
 + v(ERRS0) v(ERRS1) v(ERRS2) v(ERRS3) i(vdda) v(end_run)
 stop when v(end_run) > 0.8
-tran 5n 90u 0 1n
+* 2 ns steps at most, as the other whole-circuit transients take
+tran 5n 90u 0 2n
 wrdata scan4.dat v(DONE) v(START) v(COUNT0) v(COUNT1) v(COUNT2) v(COUNT3) v(ERRO0) v(ERRO1) v(ERRO2) v(ERRO3)
 + v(ERRS0) v(ERRS1) v(ERRS2) v(ERRS3) i(vdda)
 .endc

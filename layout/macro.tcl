@@ -7,18 +7,27 @@
 #   up    as drawn (pins keep their x)
 #   flip  upside down (pins on its top edge face down; x unchanged)
 #   turn  turned by 180 degrees (x mirrored)
-# Its pins' x in its own coordinates are in the array named by pins.
+#   mirror  mirrored left to right (x mirrored, pins keep their edge)
+# Its pins' x in its own coordinates are in the array named by pins. The part's drawn
+# shapes fix its corner: x and y are those of its bounding box, wherever its origin lies.
 proc part {name inst cell x y w h orient edge pins} {
-    set ::parts($name) [dict create inst $inst x $x w $w orient $orient edge $edge pins $pins]
-    place $cell $inst $x $y
+    box 0um 0um 0um 0um
+    getcell $cell child 0 0
+    identify $inst
     select cell $inst
+    set um [cif scale out]
+    lassign [lmap v [select bbox] {expr {$v * $um}}] bx1 by1 bx2 by2
+    move to ${x}um ${y}um
     switch $orient {
         flip { upsidedown }
         turn { upsidedown; sideways }
+        mirror { sideways }
         up   {}
         default { error "part $name: no orientation $orient" }
     }
     select clear
+    set ::parts($name) [dict create inst $inst x $x w $w orient $orient edge $edge pins $pins \
+                            bx1 $bx1 bx2 $bx2]
 }
 
 # A pin's x in macro coordinates
@@ -26,10 +35,10 @@ proc at {name net} {
     set p $::parts($name)
     upvar #0 [dict get $p pins] pins
     if {![info exists pins($net)]} { error "part $name has no pin $net" }
-    if {[dict get $p orient] eq "turn"} {
-        return [expr {[dict get $p x] + [dict get $p w] - $pins($net)}]
+    if {[dict get $p orient] in {turn mirror}} {
+        return [expr {[dict get $p x] + [dict get $p bx2] - $pins($net)}]
     }
-    return [expr {[dict get $p x] + $pins($net)}]
+    return [expr {[dict get $p x] + $pins($net) - [dict get $p bx1]}]
 }
 
 # The y half a micron inside a part's pin edge

@@ -74,7 +74,7 @@ test lef-other-macro {a LEF without the macro fails} -body {
 } -returnCodes error -match glob -result {*no macro nokit*}
 
 # THE MACROS AS BUILT, against the README
-foreach macro {felt} {
+foreach macro {felt felt4} {
     test lef-$macro "build/lef/$macro.lef against the README's table" -body {
         set lef [file join $root build lef $macro.lef]
         lefcheck::compare [lefcheck::table [lefcheck::slurp [file join $root README.md]] $macro] \

@@ -44,6 +44,14 @@ C {lab_pin.sym} 600 -270 0 1 {name=l5 lab=VSS}
 T {2 x 50 x 50 um MIM, ~10 pF: about 30x the gate charge of a
 closing channel, so VF sags 25 to 45 mV and is back within 5
 mV 1 us later, before the sequencer's settling time ends} 640 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CH model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1200 -330 0 1 {name=l310 lab=SNS_IN}
+C {lab_pin.sym} 1200 -270 0 1 {name=l311 lab=VSS}
+T {2 x 50 x 50 um MIM, ~10 pF: holds the summing node while every
+path is open. The OTA in reset is compensated for the feedback
+factor a sensor cable on SNS_IN gives; with no cable it rings
+(~50 MHz at ff_hot), 5 pF stops it and 10 pF keeps it quiet at
+every corner} 1240 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MA0 W=88 L=0.15 nf=16 mult=1 ad=12.76 pd=92.64 as=14.355 ps=104.22 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=MID0}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=SNS0}

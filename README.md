@@ -46,7 +46,17 @@ samples at tt where a row asks for them. Magic's extractions are capacitance onl
 | `felt_core.toml` | the core: DRC, LVS, fault `out_vias` | core_leakage: SNS_IN at 105 C, 50 pA | 2.26 pA | 2.62 pA | 1.90 pA |
 | `felt_bias.toml` | felt_bias: DRC, LVS | bias_start_ratio: 1 us and 1 ms ramps, 0.95 to 1.05 | 0.99985 | 1.0001 | 0.99994 |
 | `felt_ladder.toml` | felt_ladder: DRC, LVS, fault `ladder_vg_tap` | ladder_ratio: segments' ratio error, 100 ppm | 0.00 ppm | 0.00 ppm | 0.00 ppm |
+| | | ladder_ratio_mismatch: the same over 30 mismatch samples, tt, 0.6% | 0.52% (worst sample; sigma 0.25%) | | |
 | `felt_buf.toml` | felt_buf: DRC, LVS | buf_pm_20m: 10 pF, 20 MOhm, 55 deg | 99.4 deg (best) | | 88.7 deg (worst) |
+
+ladder_ratio reads 0.00 ppm at every corner because the extraction is capacitance only
+and the 25 units are drawn alike, so it guards nothing that LVS does not; it stays for the
+nominal ratio. ladder_ratio_mismatch takes the same figure over 30 of signoff's mismatch
+samples of the extracted ladder at tt (the kit's res_high_po mismatch): the worst sample
+is 0.52% (5166 ppm) against 0.6%, the spread 0.25% sigma (`signoff sim
+signoff/felt_ladder.toml ladder --corner tt --samples 30`, and CI's run of the row).
+The spread is a gain term of the ramp (VSTOP - VSTART over VG - VSR), so the two-point
+trim at 27 C takes it out of the reading.
 
 In `felt.toml` the whole-circuit benches (convert, span, release, ripple, detuned,
 supply) simulate the flat extraction of the macro. The benches that break a loop or
@@ -213,7 +223,7 @@ LEF and extractions stay in `build/`. The picture is made by `make layout-png`
 | VDDA | inout | power | met4 | ring | inner ring, 5.0 um from the boundary, 2.5 um wide |
 | VSS | inout | ground | met4 | ring | outer ring, the boundary, 2.5 um wide |
 | VREF | input | analog | met2 | 86.1 | ladder's top, through the link resistor |
-| SNS_DRV | output | analog | met2 | 233.9 | buffer's output, 2 um wide; the buffer's INN meets it here on its own line |
+| SNS_DRV | output | analog | met2 | 234.0 | buffer's output, 2 um wide; the buffer's INN meets it here on its own line |
 | SNS_IN | inout | analog | met3 | 450.4 | summing node, from the core's channel on met4 |
 | SEL | input | signal | met2 | 470.7 | VDDA logic |
 | CMP | output | signal | met2 | 529.7 | VDDA logic |
@@ -482,6 +492,36 @@ channel has its ON path and its PARK gate open.
 | PARK0 .. PARK3 | input | VDDA logic | channel's PARK gate to VPK closed while high |
 | RST, DLY1, DLY0, SEL | input | VDDA logic | as felt's |
 | CMP | output | VDDA logic | comparator |
+
+### Pins of felt4
+
+All signal pins are on the bottom edge, 1 um deep, SNS0 to SNS3 side by side below
+felt_mux and SNS_SENSE beside SNS_DRV; each supply's pin is its met4 ring.
+
+| pin | direction | use | layer | x, um | |
+|---|---|---|---|---|---|
+| VDDA | inout | power | met4 | ring | inner ring, 5.0 um from the boundary, 2.5 um wide |
+| VSS | inout | ground | met4 | ring | outer ring, the boundary, 2.5 um wide |
+| VREF | input | analog | met2 | 86.1 | as felt's |
+| SNS_DRV | output | analog | met2 | 234.0 | buffer's output, 2 um wide |
+| SNS_SENSE | input | analog | met2 | 236.7 | the buffer's INN, 2.7 um from SNS_DRV |
+| PARK3 | input | signal | met2 | 298.2 | felt_mux's drivers |
+| ON3 | input | signal | met2 | 305.7 | |
+| PARK2 | input | signal | met2 | 313.2 | |
+| ON2 | input | signal | met2 | 320.7 | |
+| PARK1 | input | signal | met2 | 328.2 | |
+| ON1 | input | signal | met2 | 335.7 | |
+| PARK0 | input | signal | met2 | 343.2 | |
+| ON0 | input | signal | met2 | 350.7 | |
+| SNS3 | inout | analog | met2 | 372.6 | sensor pins, 26.4 um apart, each below its channel |
+| SNS2 | inout | analog | met2 | 399.0 | |
+| SNS1 | inout | analog | met2 | 425.4 | |
+| SNS0 | inout | analog | met2 | 451.8 | |
+| SEL | input | signal | met2 | 470.7 | as felt's |
+| CMP | output | signal | met2 | 529.7 | |
+| RST | input | signal | met2 | 531.3 | |
+| DLY1 | input | signal | met2 | 532.3 | |
+| DLY0 | input | signal | met2 | 533.3 | |
 
 ### The scan
 

@@ -262,7 +262,28 @@ the repeated reading of channel 0 came out 0.096% off the clean one at tt
 (`parked_short`, limit 0.05%). felt_park was resized to settle a 5 uA step within
 0.8 us and to recover from a released short within 1.6 us, and the sequencer waited
 5 us before the repeat: 0.057% at tt and 0.26% at ff_hot. With 20 us before the repeat
-the reading is 0.0031% off at ff_hot. While no path is closed and the integrator is in
-reset, SNS_IN carries no sensor cable and the OTA's reset loop rings at about 500 kHz
-(parked_short waveform at ff_hot); the ringing stops once a path closes, and no row
-covers it yet.
+the reading is 0.0031% off at ff_hot.
+
+## The reset loop oscillating with every path open
+While no ON path is closed (between scans, and during the 20 us wait before a repeat)
+the integrator sits in reset with SNS_IN carrying no sensor cable. The OTA is
+compensated for the feedback factor Cint / (Cint + Cin) that a sensor's cable gives;
+with Cin near zero the reset loop oscillated at about 50 MHz with 0.43 V peak to peak on
+SNS_IN and OUT at ff_hot (felt4 schematic, every channel parked, in reset: a scratch
+deck of one ON pulse). It stopped as soon as a path closed, so no reading moved, but it
+doubled the simulator's steps in the parked_short bench at ff_hot, and it would put
+50 MHz on the die between scans. An earlier note put it at about 500 kHz; that figure
+came from the sparse points of the saved waveform. 2 pF from SNS_IN to VSS still
+left 28 mV, 5 pF stopped it at ff_hot. felt_mux now holds SNS_IN on CH, 2 x 50 x 50 um
+of MIM (about 10 pF) to VSS, drawn beside its SNS_IN trunk: the same idle deck reads
+under 10 pV peak to peak at tt, ss_cold and ff_hot, on the schematic and with the drawn
+felt_mux.
+
+## felt4's first placement: pins 0.5 um off felt_mux's
+The macro procs first put a part's pins at its corner plus their x in the part's own
+coordinates. felt_mux's drawn shapes start at x 0.55, not 0, and the part is placed by
+its bounding box, so in felt4 every felt_mux pin came out 0.5 um off, mirrored: the
+ON and PARK lines missed their pins (LVS: ON0 to PARK3 without their gates) and sat
+0.1 um from them (32 met2 spacing errors). The procs now read each part's bounding box
+when they place it and take the pins from that. felt's buffer moved by 0.06 um with it
+(its drawn width is 148.86 um, not 148.8); felt's DRC and LVS pass as before.
