@@ -493,6 +493,38 @@ channel has its ON path and its PARK gate open.
 | RST, DLY1, DLY0, SEL | input | VDDA logic | as felt's |
 | CMP | output | VDDA logic | comparator |
 
+### felt4's layout
+
+![felt4 layout](doc/plots/felt4_layout.png)
+
+`make layout` also draws felt_mux (`layout/felt_mux.tcl`, 226.5 x 127.0 um) and
+felt_park (`layout/felt_park.tcl`, 99.0 x 54.0 um) and places them with felt's four
+parts into the macro `felt4` (`layout/felt4.tcl`, with the procs of `layout/macro.tcl`
+that felt.tcl uses): 680.34 x 293.76 um, 199,860 um2, origin at (0, 0), both sides on
+the placement grid. felt's row of parts stands as in felt, with felt_park after the
+core, turned so that its pins face the channel; felt_mux stands below the channel,
+right above the rings, between the buffer's SNS_DRV and SNS_SENSE lines and the core's
+control lines, mirrored so that its SNS_IN pin comes nearest the core's SNS_IN line.
+SNS_IN runs on met4 from the core's channel 81 um down past the tracks and 38 um along
+felt_mux's top edge to its pin; VPK has a track of its own, 1.2 um wide, from
+felt_park to felt_mux. The picture is made by `make layout-png` from the layout of this
+commit (extracted layouts are what every felt4 row is judged on).
+
+- **felt_mux.** The four channels are one column drawn four times, 26.4 um apart, by
+  translation: MB, MA, MP and MT inside a p+ ring on VSS, the cancellers CI, CM and CS
+  in an n-well with its VDDA ring. The lvt fingers are drawn on a 0.44 um pitch, so that
+  their strips are the 0.29 um the schematic's junction areas take, and every
+  canceller's two drain strips are its outer strips, drawn on li alone, so that the
+  extraction gives each canceller the drain area and edge of the schematic (compared
+  node by node: equal on every node, design review M7). SNS_IN is a 79 um met4 trunk
+  along the top between VSS shields, with short risers to the columns; the ON and PARK
+  lines reach the columns on met4 along the bottom and none comes near SNS_IN or the
+  sensor pins. The 24 drivers sit in their own well at the bottom right with RF and
+  CF; CH's two MIM units stand on the trunk.
+- **felt_park.** Its input pair is one row, dummy A A B B B B A A dummy, common
+  centroid; the mirror the same way. The limiter banks, RZ and the capacitors are as
+  the schematic gives them, in a p+ ring on VSS.
+
 ### Pins of felt4
 
 All signal pins are on the bottom edge, 1 um deep, SNS0 to SNS3 side by side below
