@@ -225,6 +225,7 @@ test: all
 	-@$(MAKE) --no-print-directory own-tests
 	-@$(MAKE) --no-print-directory signoff-run
 	@echo "tests took $$(( $$(date +%s) - $$(cat build/test/start) )) s"
+	@echo "open items (signoff/pending):"; if grep -q . signoff/pending; then sed 's/^/  /' signoff/pending; else echo "  none"; fi
 	@tclsh scripts/summary.tcl $(RESULTS)
 
 # Own tests of the measurements: tcltest file and its result's name

@@ -27,8 +27,8 @@ of eight phases of the 50 MHz clock, counts clock edges from the comparator's cr
 of VSTART to its crossing of VSTOP, and sums 1 to 64 such windows.
 
 felt4 reads up to four sensors with the same integrator through a multiplexer and a
-parking amplifier; it is built on transistors and described in its own section below.
-It is not drawn yet.
+parking amplifier; it is drawn as a macro of its own and described in its own section
+below.
 
 ## Results
 
@@ -48,6 +48,9 @@ samples at tt where a row asks for them. Magic's extractions are capacitance onl
 | `felt_ladder.toml` | felt_ladder: DRC, LVS, fault `ladder_vg_tap` | ladder_ratio: segments' ratio error, 100 ppm | 0.00 ppm | 0.00 ppm | 0.00 ppm |
 | | | ladder_ratio_mismatch: the same over 30 mismatch samples, tt, 0.6% | 0.52% (worst sample; sigma 0.25%) | | |
 | `felt_buf.toml` | felt_buf: DRC, LVS | buf_pm_20m: 10 pF, 20 MOhm, 55 deg | 99.4 deg (best) | | 88.7 deg (worst) |
+| `felt4_macro.toml` | the macro `felt4`: DRC, LVS, LEF, fault `felt4_on_swap` | sensor_bias4: channel 0's 1 MOhm in reset, 1 to 3 parked, against 10/25 of VREF, 5 mV | 1.43 mV | 1.27 mV | 1.81 mV |
+| `felt_mux.toml` | felt_mux: DRC, LVS | mux_leakage_drawn: into SNS_IN at 105 C, selected and all open, 80 pA | 67.7 pA | 70.4 pA | 64.2 pA |
+| `felt_park.toml` | felt_park: DRC, LVS | park_limit: into a short, 16 to 40 uA | 25.8 uA | 17.7 uA | 37.6 uA |
 
 ladder_ratio reads 0.00 ppm at every corner because the extraction is capacitance only
 and the 25 units are drawn alike, so it guards nothing that LVS does not; it stays for the
