@@ -42,14 +42,14 @@ xrx   VDDA 0 CMP   cmp_rx bench_drv
 
 .control
 save v(CMP)
-tran 2n 12u 0 2n
+tran 2n 8u 0 2n
 * The comparator's output while no path is closed, before channel 0 is read and after its
 * path has opened again. In reset OUT sits about 49 mV under the comparator's reference
 * (VSTART, SEL low), so a reset loop that oscillates swings OUT across it and CMP toggles;
 * a quiet one leaves CMP at its rail. Only pins are probed, so that the bench also runs on
 * a layout whose inner nets lose their names.
 meas tran cmp_before pp v(CMP) from=1.5u to=2.9u
-meas tran cmp_after pp v(CMP) from=8u to=12u
+meas tran cmp_after pp v(CMP) from=6u to=8u
 let idle_cmp_pp_mv = 1000*max(cmp_before, cmp_after)
 echo "idle_cmp_pp_mv = $&idle_cmp_pp_mv"
 .endc

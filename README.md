@@ -113,9 +113,11 @@ The planted faults are caught:
 | ladder_xhigh | segment B of the ladder in res_xhigh_po, about 2.5 kOhm a unit at 27 C, schematic and layout | trimmed_error, 4.8 to 5.3% (model) |
 | phase_carry | a release phase loses its carry into the edge bit | logic_bench, 288 failed checks |
 | scan_make_before_break | felt_scan leaves the path just read closed through the break | scan_bench, 190 failed checks (before the repeat wait was lengthened) |
-| mux_canceller | every channel's SNS_IN canceller with its drain on VDDA, schematic | mux_leakage, 257 pA at tt, 105 C |
+| mux_canceller | every channel's SNS_IN canceller drawn without the vias from its drains to the SNS_IN lane, layout | mux_leakage, 328.5 pA at tt, 105 C (`signoff sim` of the patched copy) |
+| mux_hold_open | the jumpers from felt_mux's hold capacitor CH to the SNS_IN trunk left out, layout | idle4, CMP toggling 2320 mV peak to peak at ff_hot (`signoff sim` of the patched copy) |
 | out_vias (felt_core.toml) | the OTA's output vias left out | LVS |
 | ladder_vg_tap (felt_ladder.toml) | the VG tap drawn on the neighbouring unit's head | LVS |
+| felt4_on_swap (felt4_macro.toml) | the ON1 and ON2 pins drawn on each other's line from felt_mux | LVS |
 
 ### Cint and the MIM extraction
 
