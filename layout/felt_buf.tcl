@@ -24,18 +24,6 @@ proc buf_gstub {d side x y} {
     cut12 $x $y
 }
 
-# Dummy finger 0 or nf-1: its gate pad tied to strip k (0 or nf)
-proc buf_dummy {d k side} {
-    set x [sx $d $k]
-    set po [dict get $d po]
-    if {$k == 0} { set a [expr {$x - 0.115}]; set b [expr {$x + 0.5}] } else { set a [expr {$x - 0.5}]; set b [expr {$x + 0.115}] }
-    if {$side eq "top"} {
-        rect m1 $a [expr {[dict get $d d1] - 0.3}] $b [expr {[dict get $d d1] + $po + 0.23}]
-    } else {
-        rect m1 $a [expr {[dict get $d d0] - $po - 0.23}] $b [expr {[dict get $d d0] + 0.3}]
-    }
-}
-
 # Horizontal met2 lane centred on y
 proc buf_lane {x1 x2 y {h 0.5}} {
     rect m2 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}]
@@ -115,8 +103,8 @@ proc draw_felt_buf {} {
     buf_lane [expr {[sx $r2 2] - 0.2}] [expr {$xd2 + 0.2}] $L4
     buf_lane [expr {$xd1 - 0.2}] [expr {[sx $r2 6] + 0.2}] $L5
     foreach r [list $r1 $r2] s {top bot} {
-        buf_dummy $r 0 $s
-        buf_dummy $r 10 $s
+        tiedummy $r 0 $s
+        tiedummy $r 10 $s
     }
     # Row 1 gates: A (INN) on the near lane, B (INP) on the far one
     gates $r1 1 2 top

@@ -17,18 +17,6 @@ proc park_lane {d ks y xa xb} {
     foreach k $ks { cut12 [sx $d $k] $y }
 }
 
-# Dummy finger next to strip k (0 or nf): its gate pad tied to that strip
-proc park_tie {d k side} {
-    set x [sx $d $k]
-    set po [dict get $d po]
-    if {$k == 0} { set a [expr {$x - 0.115}]; set b [expr {$x + 0.5}] } else { set a [expr {$x - 0.5}]; set b [expr {$x + 0.115}] }
-    if {$side eq "top"} {
-        rect m1 $a [expr {[dict get $d d1] - 0.3}] $b [expr {[dict get $d d1] + $po + 0.23}]
-    } else {
-        rect m1 $a [expr {[dict get $d d0] - $po - 0.23}] $b [expr {[dict get $d d0] + 0.3}]
-    }
-}
-
 # Strip k joined to the gate strap on its side (a diode)
 proc park_diode {d k side} {
     set x [sx $d $k]
@@ -140,8 +128,8 @@ proc draw_felt_park {} {
     gates $ml 1 8 bot
     park_diode $ml 2 bot
     park_diode $ml 8 bot
-    park_tie $ml 0 bot
-    park_tie $ml 10 bot
+    tiedummy $ml 0 bot
+    tiedummy $ml 10 bot
     cut12 [sx $ml 2] $yd1
     hwire m2 [expr {[sx $ml 2] - 0.2}] 67.6 $yd1 0.5
     foreach k {4 6} { cut12 [sx $ml $k] $ygl }
@@ -182,8 +170,8 @@ proc draw_felt_park {} {
     park_lane $n2 {0 1 3 5 7 9 10} [expr {$d0 + 7.0}] [expr {[sx $n2 0] - 0.2}] [expr {$xt + 0.15}]
     park_lane $n2 {2 8} [expr {$d0 + 4.0}] [expr {[sx $n2 2] - 0.2}] [expr {$xca + 0.15}]
     park_lane $n2 {4 6} [expr {$d0 + 1.0}] [expr {[sx $n2 4] - 0.2}] [expr {$xcb + 0.15}]
-    park_tie $n2 0 top
-    park_tie $n2 10 top
+    tiedummy $n2 0 top
+    tiedummy $n2 10 top
     gates $n2 1 2 top
     gates $n2 7 8 top
     gates $n2 3 6 bot
@@ -209,7 +197,7 @@ proc draw_felt_park {} {
     # Cascode bias diode MKD, W 1 L 12, on TAIL; VCN from bank B's row and to the cascodes
     set kd [mos nfet_01v8 XMKD 81.5 28.87 1 12 1 top]
     gates $kd 0 0 top
-    park_tie $kd 1 top
+    tiedummy $kd 1 top
     park_strips $kd 0 28.45
     rect m1 [expr {$xt - 0.15}] 28.45 [expr {[sx $kd 0] + 0.115}] 28.75
     set yv2 30.8

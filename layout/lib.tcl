@@ -200,3 +200,16 @@ proc bandring {t x1 y1 x2 y2 {m 0}} {
     band $t $x1 [expr {$y1 + 0.5}] [expr {$x1 + 0.5}] [expr {$y2 - 0.5}] $m
     band $t [expr {$x2 - 0.5}] [expr {$y1 + 0.5}] $x2 [expr {$y2 - 0.5}] $m
 }
+
+# A MOS from mos: its end finger next to strip k (0 or nf) a dummy, its gate pad tied to
+# that strip on met1, on the gate contacts' side
+proc tiedummy {d k side} {
+    set x [sx $d $k]
+    set po [dict get $d po]
+    if {$k == 0} { set a [expr {$x - 0.115}]; set b [expr {$x + 0.5}] } else { set a [expr {$x - 0.5}]; set b [expr {$x + 0.115}] }
+    if {$side eq "top"} {
+        rect m1 $a [expr {[dict get $d d1] - 0.3}] $b [expr {[dict get $d d1] + $po + 0.23}]
+    } else {
+        rect m1 $a [expr {[dict get $d d0] - $po - 0.23}] $b [expr {[dict get $d d0] + 0.3}]
+    }
+}

@@ -146,11 +146,13 @@ about 4%, and the decoupling capacitors).
 
 `make demo` reads 1 MOhm at tt after its own two-point trim as 1000.3 kOhm (0.03%,
 see Use). VREF carries 19.6 uA at tt (`convert.iref_ua`, 62.5 kOhm of ladder behind
-the bench's 1 kOhm source). Last run before the parts outside the core were drawn
-(not rerun here): `make halfswitch` moved the 1 MOhm ramp at tt by 0.01% with the
-reset switch at half width (design review R2 allows 0.1%; schematic), and
-`make sensorfault` at ss_cold and ff_hot ended a shorted and then an open sensor
-with err_short and then err_open set, and no wrong flag.
+the bench's 1 kOhm source). `make halfswitch`, on the drawn macro, draws a copy of the
+reset switch at half width (felt_rst.tcl with the nfet's two fingers at 1.25 um and the
+pfet's at 0.5 um; its extraction is checked for the narrow fingers), places it in a copy
+of the macro and runs the supply bench on both: the 1 MOhm ramp at tt moves from
+10.5583 to 10.5573 us (-0.009%) at the low supply and from 10.5576 to 10.5571 us
+(-0.005%) at the high one (design review R2 allows 0.1%; run on commit 649712e, whose
+felt differs from this commit's only by the buffer's 0.06 um). SENSORFAULT_TEXT
 
 `doc/datasheet.md` holds the pins, operating conditions, every row's worst figure and
 margin, the curves and a noise estimate from `.noise` (`make noise`). Every row and
@@ -580,49 +582,70 @@ Each channel is trimmed on its own, count = a_k R + b_k at 100 kOhm and 10 MOhm 
 
 ### Results
 
-Figures from `signoff run signoff/felt.toml` on this commit's circuits, with felt's
-parts drawn and extracted and felt_mux and felt_park as schematics ("met on the
-schematic" in signoff's table); `parked_short` and the flow are from `.ci/run` on a
-clean clone of this commit's circuits, after the repeat wait was set to 20 us (below).
+Every felt4 row reads "met" on the extraction at every corner. The whole-circuit
+benches (scan4, crosstalk, parked_short, idle4, ripple4, detuned4) simulate felt4's flat
+extraction; stability4 and leakage4 take the drawn parts, each extracted alone, as
+stability and leakage do; mux and park_leaf run on the extracted cells and model4 on the
+extracted blocks. Figures from `signoff run signoff/felt.toml` in `.ci/run` on a clean
+clone of this commit's circuits (CI_RUN).
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| scan4_function: four channels, 100k to 2.2M, untrimmed | 10% | 6.0% | | | scan4 |
+| scan4_function: four channels, 100k to 2.2M, untrimmed | 10% | 6.06% | | | scan4 |
 | scan4_channels: misread channels | 0 | 0 | | | scan4 |
-| supply_current4: four 100 kOhm sensors | 150 uA | 115.7 uA | | | scan4 |
-| crosstalk: neighbours parked against open, 100 Ohm drive line | 0.05% | 0.0092% | 0.0072% | 0.016% | crosstalk |
-| crosstalk_masked: channel 1 shorted and masked | 0.05% | 0.0076% | 0.0051% | 0.010% | crosstalk |
-| parked_short: repeat against clean | 0.05% | 0.0024% | 0.010% | 0.0031% | parked_short |
+| supply_current4: four 100 kOhm sensors | 150 uA | 116.1 uA | | | scan4 |
+| crosstalk: neighbours parked against open, 100 Ohm drive line | 0.05% | 0.0065% | 0.0077% | 0.016% | crosstalk |
+| crosstalk_masked: channel 1 shorted and masked | 0.05% | 0.0048% | 0.0056% | 0.0046% | crosstalk |
+| parked_short: repeat against clean | 0.05% | 0.0044% | 0.013% | 0.0031% | parked_short |
 | parked_short_flags | 0 | 0 | 0 | 0 | parked_short |
-| leakage4: 105 C, parked and masked, OUT at both ends | 200 pA | 2.3 pA | 4.4 pA | 0.44 pA | leakage4 |
-| mux_leakage: 105 C, selected and all open | 80 pA | 1.5 pA | 1.8 pA | 2.9 pA | mux |
-| mux_ron | 200 Ohm | 128.4 | 167.7 | 122.1 | mux |
-| mux_ron_drift: within the process | 80 Ohm | 50.5 | 66.7 | 38.5 | model4 |
-| park_limit: into a short | 16 to 40 uA | 25.7 | 17.7 | 37.5 | park |
-| integrator4_pm: through the selected path | 55 deg | 79.5 | 85.1 | 73.5 | stability4 |
+| idle4: CMP while every path is open, in reset | 1 mV | 1.4e-8 mV | 8.2e-8 mV | 7.8e-8 mV | idle4 |
+| leakage4: 105 C, parked and masked, OUT at both ends | 200 pA | 69.9 pA | 73.1 pA | 66.1 pA | leakage4 |
+| mux_leakage: 105 C, selected and all open | 80 pA | 67.7 pA | 70.4 pA | 64.2 pA | mux |
+| mux_ron | 200 Ohm | 34.4 | 75.2 | 28.1 | mux |
+| mux_ron_drift: within the process | 80 Ohm | 50.5 | 67.7 | 38.1 | model4 |
+| park_limit: into a short | 16 to 40 uA | 25.7 | 17.7 | 37.5 | park_leaf |
+| integrator4_pm: through the selected path | 55 deg | 84.3 | 83.1 | 82.3 | stability4 |
 | buffer4_pm: 40 pF, four sensors | 55 deg | 77.3 | 79.9 | 74.0 | stability4 |
-| park_pm: 30 pF, three sensors | 55 deg | 63.7 | 65.5 | 62.0 | stability4 |
-| ripple4 (stretch 0.1%) | 0.5% | 0.105% | 0.067% | 0.081% | ripple4 |
-| detuned4 (stretch 0.1%) | 0.5% | 0.056% | 0.085% | 0.055% | detuned4 |
-| trimmed_error4: worst channel, per-channel trim | 1.5% | 0.41% | 0.60% | 0.34% | model4 |
+| park_pm: 30 pF, three sensors | 55 deg | 62.9 | 64.4 | 61.5 | stability4 |
+| ripple4 and its stretch | 0.5%, 0.1% | 0.053% | 0.045% | 0.041% | ripple4 |
+| detuned4 and its stretch | 0.5%, 0.1% | 0.030% | 0.063% | 0.033% | detuned4 |
+| trimmed_error4: worst channel, per-channel trim | 1.5% | 0.32% | 0.44% | 0.43% | model4 |
 | scan_bench, scan_reset | 0 | 0 of 4079 checks, 0 | | | logic |
 
-The ripple4 stretch is missed at tt by 0.005% and stands in `signoff/pending`; the
-row itself (0.5%) is met. Across the crossings (`make crossings`, felt_mux with the
-other blocks, this commit's circuits) the ON path is at most 183.5 Ohm (ss, 105 C,
-1.62 V) and the mux's leakage at most 2.9 pA; the buffer keeps 90.5 deg or more and
-47.6 mV of saturation margin. felt_park's block bench, run at the crossings on its final
-schematic, gave 58.6 deg (48.5 deg with 60 pF of cables) and 17.7 to 37.5 uA. An
-earlier cut with the same kind of limiter spread its limit by about 1.8 uA (sigma) over
-mismatch, mostly felt_bias's own current spread, enough for a sample at ss_cold to
-fall under 16 uA; the limit's mismatch was not rerun on the final cell.
+On the schematics of felt_mux and felt_park (the previous commits) the ripple4 stretch
+read 0.105% at tt and stood in `signoff/pending`; with the drawn cells and CH it is
+0.053%. CH also raises the integrator's margin through the selected path from 73.5 to
+82.3 deg at ff_hot, since it lowers the loop's feedback factor.
+
+The leakage rows on the extraction read 64 to 73 pA where the schematics gave 1.5 to
+4.4 pA, and they do not move with temperature (69 pA at -40 C). Nearly all of it is
+ngspice's gmin: the extraction splits every multi-finger device into single fingers,
+and ngspice puts 1 pS across each junction, about 0.7 pA out of SNS_IN per nfet finger
+at 0.7 V. With gmin at 1e-15 S (a scratch copy of mux.sp, not a bench of the project),
+the drawn felt_mux and its schematic agree within 0.1 pA: 0.43, 1.05 and 0.90 pA at tt,
+ss_cold and ff_hot. The rows keep ngspice's default gmin, so their figures carry the
+shunts and read high. The closed ON path reads 28 to 75 Ohm on the extraction against
+122 to 168 Ohm on the schematic: the schematic's nrd and nrs (0.0527 squares) add about
+47 Ohm a switch in ngspice, and the drawing carries none; the drift within a process is
+the same on both (67.7 and 66.7 Ohm at ss_cold).
+
+Across the crossings (`make crossings`, on the schematics of felt_mux and felt_park,
+before they were drawn) the ON path was at most 183.5 Ohm (ss, 105 C, 1.62 V) and the
+mux's leakage at most 2.9 pA; the buffer keeps 90.5 deg or more and 47.6 mV of
+saturation margin. felt_park's block bench, run at the crossings on its final
+schematic, gave 58.6 deg (48.5 deg with 60 pF of cables) and 17.7 to 37.5 uA; the
+drawn cell loses about 1 to 4 deg of margin against its schematic at the three corners
+(its G node's 24 fF of wiring), and the crossings were not rerun on it. An earlier cut
+with the same kind of limiter spread its limit by about 1.8 uA (sigma) over mismatch,
+mostly felt_bias's own current spread, enough for a sample at ss_cold to fall under
+16 uA; the limit's mismatch was not rerun on the final cell.
 
 The sequencer first repeated a scan 5 us after the shorted path opened. The repeated
-reading of channel 0 then came out 0.057% (tt) and 0.26% (ff_hot) off the clean one.
-With 20 us it is 0.0024%, 0.010% and 0.0031% at tt, ss_cold and ff_hot. While no path is closed, with the integrator in reset and SNS_IN carrying no
-sensor cable, the OTA's reset loop rings at about 500 kHz (seen on the parked_short
-waveform at ff_hot, OUT swinging 0.5 to 0.9 V); it stops once a path closes, and no row
-covers it yet.
+reading of channel 0 then came out 0.057% (tt) and 0.26% (ff_hot) off the clean one
+(schematics). With 20 us it is 0.0044%, 0.013% and 0.0031% at tt, ss_cold and ff_hot
+on the extraction. With every path open and the integrator in reset the OTA's reset
+loop oscillated at about 50 MHz until felt_mux was given CH (`doc/failures.md`); idle4
+now guards it, and the planted fault mux_hold_open, CH left floating, makes CMP toggle.
 
 The logic bench grows by felt_scan's own bench (`benches/logic/felt_scan_tb.sv`,
 every mask, single reads, shorted and open channels, break-before-make and settle

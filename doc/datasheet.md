@@ -164,20 +164,45 @@ carries about 7.5 ns (0.075%) rms, and a 32-ramp reading about 0.013%.
 ## felt4
 
 felt4 reads up to four sensors through felt_mux with felt's one integrator; the
-README's felt4 section gives its pins, its scan and every row. Worst over tt, ss_cold
-and ff_hot, from `signoff run signoff/felt.toml` on this commit's circuits, with felt's
-parts drawn and felt_mux and felt_park as schematics:
+README's felt4 section gives its scan, every row and the place of every pin. It is a
+macro of its own, 680.34 x 293.76 um (199,860 um2), every signal pin on its bottom edge
+and each supply's pin its met4 ring, with a LEF that gives every pin its direction and
+use.
 
-| row | limit | worst | where | source |
+![felt4 layout](plots/felt4_layout.png)
+
+*felt4's layout, by `make layout-png` from the drawn macro of this commit.*
+
+| pin | direction | use | level | function |
 |---|---|---|---|---|
-| channel crosstalk, 100 Ohm drive line | 0.05% | 0.016% | ff_hot | schematic of mux and park |
-| masked shorted neighbour | 0.05% | 0.010% | ff_hot | schematic of mux and park |
-| summing-node leakage, 105 C | 200 pA | 4.4 pA | ss_cold | schematic of mux and park |
-| felt_mux leakage, 105 C | 80 pA | 2.9 pA | ff_hot | schematic |
-| closed ON path | 200 Ohm | 167.7 Ohm | ss_cold | schematic |
-| ON path drift within a process | 80 Ohm | 66.7 Ohm | ss_cold | model's block decks |
-| felt_park limit into a short | 16 to 40 uA | 17.7 and 37.5 uA | ss_cold, ff_hot | schematic |
-| integrator, buffer and felt_park phase margins | 55 deg | 73.5, 74.0, 62.0 deg | ff_hot | schematic of mux and park |
-| ripple, 10 MHz and detuned | 0.5% | 0.105%, 0.085% | tt, ss_cold | schematic of mux and park |
-| trimmed error, worst channel | 1.5% | 0.60% | ss_cold | model |
-| supply current, four 100 kOhm sensors | 150 uA | 115.7 uA | tt | schematic of mux and park |
+| VDDA | inout | power | 1.62 to 1.98 V | analog supply |
+| VSS | inout | ground | 0 V | ground |
+| VREF | input | analog | 1.25 V | reference |
+| SNS_DRV | output | analog | 0.20 V | drive end of every sensor |
+| SNS_SENSE | input | analog | 0.20 V | the buffer's sense input, joined to the sensors' common drive node |
+| SNS0 .. SNS3 | inout | analog | 0.70 V | the sensors' other pins |
+| ON0 .. ON3 | input | signal | VDDA logic | channel's path to the summing node closed while high |
+| PARK0 .. PARK3 | input | signal | VDDA logic | channel's PARK gate to VPK closed while high |
+| RST, DLY1, DLY0, SEL | input | signal | VDDA logic | as felt's |
+| CMP | output | signal | VDDA logic | comparator |
+
+Worst over tt, ss_cold and ff_hot, from `signoff run signoff/felt.toml` in `.ci/run`
+on a clean clone of this commit's circuits (CI_RUN), every part drawn and extracted:
+the whole-circuit rows on felt4's flat extraction, the others on the extracted cells.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| channel crosstalk, 100 Ohm drive line | 0.05% | 0.016% | ff_hot |
+| masked shorted neighbour | 0.05% | 0.0056% | ss_cold |
+| repeated reading after a parked short | 0.05% | 0.013% | ss_cold |
+| summing-node leakage, 105 C (with ngspice's gmin shunts, see the README) | 200 pA | 73.1 pA | ss_cold |
+| felt_mux leakage, 105 C (the same) | 80 pA | 70.4 pA | ss_cold |
+| closed ON path | 200 Ohm | 75.2 Ohm | ss_cold |
+| ON path drift within a process | 80 Ohm | 67.7 Ohm | ss_cold |
+| felt_park limit into a short | 16 to 40 uA | 17.7 and 37.5 uA | ss_cold, ff_hot |
+| integrator, buffer and felt_park phase margins | 55 deg | 82.3, 74.0, 61.5 deg | ff_hot |
+| ripple, 10 MHz and detuned | 0.5% (stretch 0.1%) | 0.053%, 0.063% | tt, ss_cold |
+| reset loop idle, CMP peak to peak | 1 mV | 8.2e-8 mV | ss_cold |
+| trimmed error, worst channel (model on the extracted blocks) | 1.5% | 0.44% | ss_cold |
+| supply current, four 100 kOhm sensors | 150 uA | 116.1 uA | tt |
+| bias across channel 0's sensor in reset, the macro alone (`felt4_macro.toml`) | 5 mV | 1.81 mV | ff_hot |
