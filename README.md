@@ -114,7 +114,7 @@ The planted faults are caught:
 | phase_carry | a release phase loses its carry into the edge bit | logic_bench, 288 failed checks |
 | scan_make_before_break | felt_scan leaves the path just read closed through the break | scan_bench, 190 failed checks (before the repeat wait was lengthened) |
 | mux_canceller | every channel's SNS_IN canceller drawn without the vias from its drains to the SNS_IN lane, layout | mux_leakage, 328.5 pA at tt, 105 C (`signoff sim` of the patched copy) |
-| mux_hold_open | the jumpers from felt_mux's hold capacitor CH to the SNS_IN trunk left out, layout | idle4, CMP toggling 2320 mV peak to peak at ff_hot (`signoff sim` of the patched copy) |
+| mux_hold_open | the jumpers from felt_mux's hold capacitor CH to the SNS_IN trunk left out, layout | idle4, CMP toggling 2321 mV peak to peak at ff_hot (`signoff sim` of the patched copy) |
 | out_vias (felt_core.toml) | the OTA's output vias left out | LVS |
 | ladder_vg_tap (felt_ladder.toml) | the VG tap drawn on the neighbouring unit's head | LVS |
 | felt4_on_swap (felt4_macro.toml) | the ON1 and ON2 pins drawn on each other's line from felt_mux | LVS |
@@ -669,11 +669,11 @@ failed is on the pending list, `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
 | `spice/` | the levels above: `felt_core`, `felt`, `felt4` |
-| `layout/` | Magic scripts: one a block, `felt_core.tcl` for the core, `felt.tcl` for the macro, `cell.tcl` for a block alone, `lib.tcl` shared |
+| `layout/` | Magic scripts: one a block, `felt_core.tcl` for the core, `felt.tcl` and `felt4.tcl` for the macros with `macro.tcl` shared between them, `cell.tcl` for a block alone, `extract.tcl` for a block's extraction (`make halfswitch`), `lib.tcl` shared by all |
 | `rtl/` | the controller and felt4's channel sequencer |
 | `benches/` | plain ngspice decks named as the limits name them, block benches in `benches/blocks/`, the controller's d_cosim wrapper |
-| `scripts/` | the benches' measurements, the model, the demo, the MIM check and the model-bin check (Tcl), the layout pictures (Python) |
+| `scripts/` | the benches' measurements, the model, the demo, the MIM check, the model-bin check and the LEF check (Tcl; `lefpins.tcl` runs in OpenROAD), the layout pictures (Python) |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `corners/` | the crossings' configuration, outside CI |
-| `tests/` | tests of the measurements and the controller, and the planted faults |
+| `tests/` | tests of the measurements, the LEF check and the controller, their cases, and the planted faults |
 | `doc/` | the datasheet, the design review, design failures, plots |
