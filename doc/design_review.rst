@@ -7,7 +7,8 @@ simulation. V1 to V8 come from a review of the first whole circuit on transistor
 reading its netlists, benches and a 100 kOhm waveform. W1 to W3 come from a review of
 the landed design with its run folders, before the rest of the macro was drawn. M1 to M9
 come from two reviews of the four-channel plan, felt4, the second with short
-operating-point and AC decks on the kit's models. Each case below held for the
+operating-point and AC decks on the kit's models. X1 to X3 come from a review of the
+drawn macro felt. Each case below held for the
 design as it stood. The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the case stands in
 ``signoff/pending``.
@@ -254,8 +255,10 @@ that covers it. Where that test is not built yet, the case stands in
      - Each canceller is two fingers with its drain on the two outer strips, the edge
        away from the gate sized with the area; the schematic holds the junctions as
        they will be drawn.
-     - ``mux_leakage`` on the extracted cell once felt_mux is drawn; until then on
-       the schematic (``signoff/pending``).
+     - ``mux_leakage`` on the extracted cell (``felt.toml``), ``mux_leakage_drawn``
+       (``felt_mux.toml``), ``leakage4`` on the drawn parts; the extracted junction
+       areas and edges of every canceller compared with the schematic's, node by node
+       (equal); fault ``mux_canceller`` (the drains' vias left out of the drawing).
    * - M8
      - The sensors' drive ends meet beyond the pin, so pad, bond wire and board line
        carry the neighbours' current outside the buffer's loop (0.003% an Ohm).
@@ -271,3 +274,29 @@ that covers it. Where that test is not built yet, the case stands in
      - The ON and PARK drivers take their supply through a 49.6 kOhm, 10 pF filter
        (0.5 us); they draw no DC.
      - ``ripple4`` and ``detuned4`` rows, four phases each.
+   * - X1
+     - Read into OpenROAD with the kit's technology LEF, felt's LEF gave VDDA and VSS as
+       signal inputs and CMP as an input, its pins as whole wires (RST's 70 um long),
+       its origin at (-1.5, 0), and VDDA's pin as a met3 stub: an integrator's power
+       grid could not connect the supplies, and the net from CMP had no driver.
+     - Macro not placeable
+     - Every pin of the top cell has its class and use in the macro script; both supply
+       pins are their met4 rings, the VSS ring's outer edge is the boundary, from
+       (0, 0), on the placement grid; the LEF is written with ``-pinonly``, so that
+       each signal pin is its 1 um shape at the edge. felt4's macro the same.
+     - ``tests/lef.test`` (``scripts/lefcheck.tcl``): both macros' LEFs read into
+       OpenROAD against the README's pin tables, and the case of a pin's use removed.
+   * - X2
+     - ``ladder_ratio`` reads 0.00 ppm at every corner: the extraction is capacitance
+       only and the units alike, so the row guards nothing that LVS does not.
+     - Row that cannot move
+     - The row stays for the nominal ratio; a second row takes the same figure over
+       signoff's mismatch samples of the drawn ladder.
+     - ``ladder_ratio_mismatch`` row, 30 samples at tt, 0.6%.
+   * - X3
+     - The mismatch rows' 30 samples, the shorted and open sensor and the half-width
+       switch were last run with the bias, ladder and buffer as schematics.
+     - Figures not of the drawn macro
+     - Rerun on the drawn macro; ``make halfswitch`` now draws the half-width switch
+       into a copy of the macro.
+     - ``make mismatch``, ``make sensorfault``, ``make halfswitch``; README.
