@@ -152,7 +152,9 @@ pfet's at 0.5 um; its extraction is checked for the narrow fingers), places it i
 of the macro and runs the supply bench on both: the 1 MOhm ramp at tt moves from
 10.5583 to 10.5573 us (-0.009%) at the low supply and from 10.5576 to 10.5571 us
 (-0.005%) at the high one (design review R2 allows 0.1%; run on commit 649712e, whose
-felt differs from this commit's only by the buffer's 0.06 um). SENSORFAULT_TEXT
+felt differs from this commit's only by the buffer's 0.06 um). `make sensorfault` on
+the drawn macro (the same commit) at ss_cold and ff_hot ends a shorted and then an open
+sensor with err_short and then err_open set, and no wrong flag.
 
 `doc/datasheet.md` holds the pins, operating conditions, every row's worst figure and
 margin, the curves and a noise estimate from `.noise` (`make noise`). Every row and

@@ -37,8 +37,8 @@ and `cmp` as inputs and `rst`, `sel`, `dly[1:0]`, `count[23:0]`, `done`, `busy`,
 `err_open` and `err_short` as outputs. `start` is ignored while busy. `err_open` ends a
 reading with no crossing or a window over 2^16 clocks; `err_short` one whose window is
 under 32 clocks, whose comparator stays high, or whose integrator cannot be reset.
-A shorted and then an open sensor, read by the whole circuit on the extracted core at
-ss_cold and ff_hot (`make sensorfault`, last run before the rest of the macro was drawn), set `err_short` and then `err_open`, and no
+A shorted and then an open sensor, read by the whole circuit on the extracted macro at
+ss_cold and ff_hot (`make sensorfault`), set `err_short` and then `err_open`, and no
 wrong flag.
 
 ## Operating conditions
