@@ -660,7 +660,8 @@ felt_scan with felt_ctrl through the stock flow: 0 violations, 2.46 ns setup and
 The project needs, as installed on the chip machine: ngspice 45 (with d_cosim and
 Icarus's libvvp), xschem, Magic, netgen, KLayout (with its Python module in
 `PYTHON_EXE` for the layout pictures), Icarus Verilog, Verilator, Yosys with
-read_slang, Tcl 8.6 (tcltest), the sky130A kit under `PDK_ROOT`, and `signoff`, the
+read_slang, OpenROAD (the LEF test, and the stock flow under `FLOW_HOME`), Tcl 8.6
+(tcltest), the sky130A kit under `PDK_ROOT`, and `signoff`, the
 project's sign-off command. signoff judges every row at every corner; its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on the pending list, `signoff/pending`.
