@@ -85,7 +85,9 @@ proc logic::check_run {name text} {
 }
 
 proc logic::icarus {name sources} {
-    if {[catch {exec iverilog -g2012 -o $name.vvp {*}$sources >& $name.iverilog.log}]} {
+    # each source's folder on the include path, for the benches' shared expected count
+    set dirs [lsort -unique [lmap s $sources {file dirname [file normalize $s]}]]
+    if {[catch {exec iverilog -g2012 {*}[lmap d $dirs {string cat -I $d}] -o $name.vvp {*}$sources >& $name.iverilog.log}]} {
         error "logic: iverilog failed on $name; see [file normalize $name.iverilog.log]"
     }
     if {[catch {exec vvp -n $name.vvp > $name.log 2>@1} message]} {

@@ -49,10 +49,6 @@ module felt_scan_tb;
         end
     endtask
 
-    function automatic real mag(input real x);
-        return x < 0.0 ? -x : x;
-    endfunction
-
     function automatic string ohms_name(input real ohms);
         if (ohms >= 1e29) return "open";
         if (ohms <= 0.0) return "short";
@@ -103,54 +99,7 @@ module felt_scan_tb;
         -> moved;
     endtask
 
-    // EXPECTED COUNT
-    // From the model's parameters, as in felt_logic_tb: the ramp's slope at OUT = 1 V,
-    // the count within one clock a ramp, the comparator's skew and 0.01%.
-    function automatic real slope(input real ohms);
-        real path, drive, leak;
-        path  = ohms + model.OTA_RS + model.BUF_RS;
-        drive = model.VG + model.OTA_VOS - model.VSR - model.BUF_VOS;
-        leak  = 0.5 * (model.LEAK_LO + model.LEAK_HI);
-        return (drive / path - leak) / (model.CINT + model.T_LAG / path);
-    endfunction
-
-    function automatic real expected(input real ohms, input int ramps);
-        return ramps * (model.VSTOP - model.VSTART) / slope(ohms) * 1e9 / CLOCK_NS;
-    endfunction
-
-    function automatic real wrap(input real t);
-        return t - CLOCK_NS * $floor(t / CLOCK_NS);
-    endfunction
-
-    function automatic real widest_gap();
-        real at[8];
-        real taps[4];
-        real gap, held;
-        taps = '{model.TAP0, model.TAP1, model.TAP2, model.TAP3};
-        for (int k = 0; k < 4; k++) begin
-            at[k]     = wrap(taps[k] * 1e9);
-            at[k + 4] = wrap(taps[k] * 1e9 + CLOCK_NS / 2.0);
-        end
-        for (int k = 1; k < 8; k++)
-            for (int j = k; j > 0 && at[j - 1] > at[j]; j--) begin
-                held      = at[j];
-                at[j]     = at[j - 1];
-                at[j - 1] = held;
-            end
-        gap = at[0] + CLOCK_NS - at[7];
-        for (int k = 1; k < 8; k++) if (at[k] - at[k - 1] > gap) gap = at[k] - at[k - 1];
-        return gap;
-    endfunction
-
-    function automatic real tolerance(input real ohms, input int ramps);
-        real skew, quant;
-        skew = mag(model.RISE_HI_FAST - model.RISE_LO_FAST);
-        if (mag(model.RISE_HI_MID - model.RISE_LO_MID) > skew) skew = mag(model.RISE_HI_MID - model.RISE_LO_MID);
-        if (mag(model.RISE_HI_SLOW - model.RISE_LO_SLOW) > skew) skew = mag(model.RISE_HI_SLOW - model.RISE_LO_SLOW);
-        if (slope(ohms) < model.SLOPE_SLOW) skew = skew * model.SLOPE_SLOW / slope(ohms);
-        quant = (ramps / 8) * (9.0 - CLOCK_NS / widest_gap()) + (ramps % 8);
-        return quant + ramps * skew * 1e9 / CLOCK_NS + 1e-4 * expected(ohms, ramps);
-    endfunction
+    `include "expected_count.svh"
 
     // PATH MONITOR
     // Sampled 1 ns after each rising clock edge: ON and PARK move only while felt_ctrl is
