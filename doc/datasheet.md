@@ -18,19 +18,20 @@ two-point trim at 27 C and 1.8 V it stays within 0.5% of reading (0.42% at worst
 
 ## Pins
 
-Every pin of the drawn macro is on its bottom edge; the README gives their places.
+Every signal pin of the drawn macro is on its bottom edge and each supply's pin is its
+met4 ring; the README gives their places. Direction and use are as the LEF gives them.
 
-| pin | direction | level | function |
-|---|---|---|---|
-| VDDA | supply | 1.62 to 1.98 V | analog supply |
-| VSS | supply | 0 V | ground |
-| VREF | input | 1.25 V | reference; loads it with 62.5 kOhm (19.6 uA at tt) |
-| SNS_DRV | output | 0.20 V | sensor drive, held at VSR by the buffer |
-| SNS_IN | input | 0.70 V | summing node; the sensor's other pin |
-| RST | input | VDDA logic | integrator reset switch closed while high |
-| DLY1, DLY0 | input | VDDA logic | release delay, 0 to 3 taps of about 2.5 ns |
-| SEL | input | VDDA logic | comparator reference: VSTART while low, VSTOP while high |
-| CMP | output | VDDA logic | comparator output |
+| pin | direction | use | level | function |
+|---|---|---|---|---|
+| VDDA | inout | power | 1.62 to 1.98 V | analog supply |
+| VSS | inout | ground | 0 V | ground |
+| VREF | input | analog | 1.25 V | reference; loads it with 62.5 kOhm (19.6 uA at tt) |
+| SNS_DRV | output | analog | 0.20 V | sensor drive, held at VSR by the buffer |
+| SNS_IN | inout | analog | 0.70 V | summing node; the sensor's other pin |
+| RST | input | signal | VDDA logic | integrator reset switch closed while high |
+| DLY1, DLY0 | input | signal | VDDA logic | release delay, 0 to 3 taps of about 2.5 ns |
+| SEL | input | signal | VDDA logic | comparator reference: VSTART while low, VSTOP while high |
+| CMP | output | signal | VDDA logic | comparator output |
 
 The controller `felt_ctrl` has `clk`, `rst_n`, `start`, `nramp[5:0]` (ramps less one)
 and `cmp` as inputs and `rst`, `sel`, `dly[1:0]`, `count[23:0]`, `done`, `busy`,
@@ -134,8 +135,9 @@ Summing-node leakage with the switch open against temperature at tt (drawn parts
 
 ![layout](plots/felt_layout.png)
 
-The macro, 525 x 158 um, 83,071 um2, every pin on the bottom edge (`make layout-png`,
-from the layout of this commit).
+The macro, 575.46 x 160.48 um, 92,350 um2, origin at (0, 0), every signal pin on the
+bottom edge and each supply's pin its met4 ring; its LEF gives every pin its direction
+and use (`make layout-png`, from the layout of this commit).
 
 ## Noise
 
