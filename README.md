@@ -374,27 +374,28 @@ is 0.37% with it (0.49% before felt_buf was cascoded), so the other terms sit we
 
 `make mismatch` runs thirty fixed-seed mismatch samples at tt (signoff's seeds) of the
 rows below, and of the block benches that give the input offsets the model takes (on
-their schematics). The figures below are from its last run, on the extracted core with
-the bias, ladder and buffer as schematics and the release taps of 24 um, before the
-rest of the macro was drawn; the rows were not rerun on the macro. The three offsets
-were rerun on this commit's schematics. The six samples of CI's
-mismatch rows on the macro give 0.045% for the ripple and 0.0028% for the supply.
+their schematics). The rows' figures are from its run on the drawn macro (commit
+7cb1b86, whose felt is this commit's: every part drawn and extracted). The six samples
+of CI's mismatch rows give 0.045% for the ripple and 0.0028% for the supply.
 
 | row or figure | limit | worst sample | mean | sigma |
 |---|---|---|---|---|
-| ramp_untrimmed (convert.t_ramp_us) | 8 to 12 us | 10.48 and 10.68 us | 10.57 us | 0.044 us |
-| supply_shift | 0.5% | 0.0142% | | 0.0035% |
-| ripple_shift | 0.5% (stretch 0.1%) | 0.078% | | 0.014% |
-| ripple_detuned (own) | 0.5% (stretch 0.1%) | 0.058% | | 0.012% |
-| integrator_pm | 55 deg min | 61.4 deg | 65.9 deg | 2.1 deg |
-| integrator_reset_pm (own) | 45 deg min | 59.5 deg | 60.3 deg | 0.28 deg |
-| OTA input offset (ota_op.vos_mv, schematic, this commit) | | -4.38 and +3.33 mV | | 1.47 mV |
-| buffer input offset (buf_loop.vos_mv, schematic, this commit's cascoded buffer, magnitude) | | 3.18 mV | | 0.80 mV |
-| comparator offset at 0.75 V (cmp_dc.offset_lo_mv, schematic, this commit) | | -5.6 and +9.2 mV | | 4.3 mV |
-| comparator offset at 1.25 V less that at 0.75 V (cmp_dc.doffset_mv, this commit) | | 10.4 mV | | 2.6 mV |
+| ramp_untrimmed (convert.t_ramp_us) | 8 to 12 us | 10.45 and 10.62 us | 10.55 us | 0.046 us |
+| supply_shift | 0.5% | 0.0073% | 0.0035% | 0.0024% |
+| ripple_shift | 0.5% (stretch 0.1%) | 0.050% | 0.033% | 0.0074% |
+| ripple_detuned (own) | 0.5% (stretch 0.1%) | 0.066% | 0.039% | 0.011% |
+| integrator_pm | 55 deg min | 57.0 deg | 67.0 deg | 4.0 deg |
+| integrator_reset_pm (own) | 45 deg min | 58.8 deg | 60.6 deg | 0.57 deg |
+| buffer_pm | 55 deg min | 91.6 deg | 93.3 deg | 0.64 deg |
+| OTA input offset (ota_op.vos_mv, schematic, same run) | | -4.38 and +3.33 mV | | 1.47 mV |
+| buffer input offset (buf_loop.vos_mv, schematic, magnitude, same run) | | 3.18 mV | | 0.80 mV |
+| comparator offset at 0.75 V (cmp_dc.offset_lo_mv, schematic, same run) | | -5.6 and +9.2 mV | | 4.3 mV |
+| comparator offset at 1.25 V less that at 0.75 V (cmp_dc.doffset_mv, schematic, same run) | | 10.4 mV | | 2.6 mV |
 
 Every sample meets its row, and all thirty ripple samples, 10 MHz and detuned, stay
-under the 0.1% stretch. In an earlier run one sample (sample 2) of the stability
+under the 0.1% stretch. The integrator's margin is the one that moved: its worst
+sample on the drawn macro is 57.0 deg (sample 21, the rig with 100 kOhm and OUT high), against 61.4 deg
+when the bias, ladder and buffer were schematics, 2 deg above the row. In an earlier run one sample (sample 2) of the stability
 bench found a false operating point: ngspice's gmin and source stepping both failed
 under signoff's HSPICE compatibility mode, and the unlimited servos left their rigs'
 outputs at 1.78 V and -0.47 V. The servo's current is now limited to 20 uA, and all
