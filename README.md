@@ -42,7 +42,7 @@ samples at tt where a row asks for them. Magic's extractions are capacitance onl
 | configuration | what it signs off | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | `felt.toml` (kind models) | the whole design: every locked row and the own rows below | | | | |
-| `felt_macro.toml` | the macro `felt`: DRC, LVS, LEF | sensor_bias: bias across 1 MOhm in reset against 10/25 of VREF, 5 mV | 1.37 mV | 1.20 mV | 1.74 mV |
+| `felt_macro.toml` | the macro `felt`: DRC, LVS, LEF | sensor_bias: bias across 1 MOhm in reset against 10/25 of VREF, 5 mV | 1.37 mV | 1.20 mV | 1.73 mV |
 | `felt_core.toml` | the core: DRC, LVS, fault `out_vias` | core_leakage: SNS_IN at 105 C, 50 pA | 2.26 pA | 2.62 pA | 1.90 pA |
 | `felt_bias.toml` | felt_bias: DRC, LVS | bias_start_ratio: 1 us and 1 ms ramps, 0.95 to 1.05 | 0.99985 | 1.0001 | 0.99994 |
 | `felt_ladder.toml` | felt_ladder: DRC, LVS, fault `ladder_vg_tap` | ladder_ratio: segments' ratio error, 100 ppm | 0.00 ppm | 0.00 ppm | 0.00 ppm |
@@ -76,7 +76,7 @@ extraction by hand gave about 10 ppm from one jumper more on a far track in segm
 | ripple_shift: 50 mV, 10 MHz, worst of four phases | 0.5% | 0.043% | 0.028% | 0.047% | met | ripple, macro |
 | ripple_shift_stretch | 0.1% (stretch) | 0.043% | 0.028% | 0.047% | met | ripple, macro |
 | ripple_shift_mismatch (6 samples, tt) | 0.5% | worst 0.043% | | | met | ripple, macro |
-| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0069% | 0.0020% | 0.0061% | met | supply, macro |
+| supply_shift: 1.62 V against 1.98 V | 0.5% | 0.0068% | 0.0021% | 0.0061% | met | supply, macro |
 | supply_shift_mismatch (6 samples, tt) | 0.5% | worst 0.0073% | | | met | supply, macro |
 | integrator_pm | 55 deg min | 69.7 deg | 79.7 deg | 60.4 deg | met | stability, drawn parts |
 | bias_startup: 1 us, 1 ms and reference-first ramps | 0.95 to 1.05 | 1.000 | 1.0003 | 1.000 | met | startup, drawn parts |
@@ -376,7 +376,7 @@ is 0.37% with it (0.49% before felt_buf was cascoded), so the other terms sit we
 rows below, and of the block benches that give the input offsets the model takes (on
 their schematics). The rows' figures are from its run on the drawn macro (commit
 7cb1b86, whose felt is this commit's: every part drawn and extracted). The six samples
-of CI's mismatch rows give 0.045% for the ripple and 0.0028% for the supply.
+of CI's mismatch rows give 0.043% for the ripple and 0.0073% for the supply.
 
 | row or figure | limit | worst sample | mean | sigma |
 |---|---|---|---|---|
@@ -590,7 +590,7 @@ benches (scan4, crosstalk, parked_short, idle4, ripple4, detuned4) simulate felt
 extraction; stability4 and leakage4 take the drawn parts, each extracted alone, as
 stability and leakage do; mux and park_leaf run on the extracted cells and model4 on the
 extracted blocks. Figures from `signoff run signoff/felt.toml` in `.ci/run` on a clean
-clone of this commit's circuits (CI_RUN).
+clone of commit d2329f4, whose circuits are this commit's.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
@@ -613,7 +613,7 @@ clone of this commit's circuits (CI_RUN).
 | ripple4 and its stretch | 0.5%, 0.1% | 0.053% | 0.045% | 0.041% | ripple4 |
 | detuned4 and its stretch | 0.5%, 0.1% | 0.030% | 0.063% | 0.033% | detuned4 |
 | trimmed_error4: worst channel, per-channel trim | 1.5% | 0.32% | 0.44% | 0.43% | model4 |
-| scan_bench, scan_reset | 0 | 0 of 4079 checks, 0 | | | logic |
+| scan_bench, scan_reset | 0 | 0 of 4099 checks, 0 | | | logic |
 
 On the schematics of felt_mux and felt_park (the previous commits) the ripple4 stretch
 read 0.105% at tt and stood in `signoff/pending`; with the drawn cells and CH it is
