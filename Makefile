@@ -244,13 +244,22 @@ own-tests:
 	  then echo "controller PASS" >>$(RESULTS); else echo "controller FAIL" >>$(RESULTS); fi
 	@grep "passed\|FAIL" build/test/ctrl.log
 
+# felt.toml, which keeps every core busy for most of its run, runs beside the others,
+# which take a core or two each; the logs are printed in order once all have ended.
 signoff-run:
 	@mkdir -p build/test
+	@rm -f build/test/signoff-*.code
+	@(signoff run signoff/felt.toml >build/test/signoff-felt.log 2>&1; echo $$? >build/test/signoff-felt.code) & \
+	  for config in $(filter-out signoff/felt.toml,$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config >build/test/signoff-$$name.log 2>&1; echo $$? >build/test/signoff-$$name.code; \
+	  done; \
+	  wait
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config >build/test/signoff-$$name.log 2>&1; code=$$?; \
 	  cat build/test/signoff-$$name.log; \
-	  if [ $$code -eq 0 ]; then echo "signoff-$$name PASS" >>$(RESULTS); else echo "signoff-$$name FAIL" >>$(RESULTS); fi; \
+	  if [ "$$(cat build/test/signoff-$$name.code 2>/dev/null)" = 0 ]; then echo "signoff-$$name PASS" >>$(RESULTS); \
+	  else echo "signoff-$$name FAIL" >>$(RESULTS); fi; \
 	done
 
 clean:

@@ -12,7 +12,9 @@ felt4 crosstalk: channel 0 at 1 MOhm with its neighbours open, parked at 100 kOh
 .control
 set wr_singlescale
 set wr_vecnames
-save v(CMP) v(SEL)
+save v(CMP) v(SEL) v(end_run)
+* each transient ends 0.2 us after its stop crossing (end_run, felt4_rig.spice)
+stop when v(end_run) > 0.8
 tran 2n 15u
 wrdata crosstalk_open.dat v(CMP) v(SEL)
 alterparam rpark=100k

@@ -11,7 +11,9 @@ felt detuned ripple: 1 MOhm ramp time under 50 mV square ripple at 9.95 and 10.0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(CMP) v(SEL)
+save v(CMP) v(SEL) v(end_run)
+* each transient ends 0.2 us after its stop crossing (end_run, ripple_rig.spice)
+stop when v(end_run) > 0.8
 tran 2n 15u
 wrdata detuned_none.dat v(CMP) v(SEL)
 alterparam ripple=50m

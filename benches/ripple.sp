@@ -9,7 +9,9 @@ felt ripple: 1 MOhm ramp time with no ripple, then a 50 mV, 10 MHz square ripple
 .control
 set wr_singlescale
 set wr_vecnames
-save v(CMP) v(SEL)
+save v(CMP) v(SEL) v(end_run)
+* each transient ends 0.2 us after its stop crossing (end_run, ripple_rig.spice)
+stop when v(end_run) > 0.8
 tran 2n 15u
 wrdata ripple_none.dat v(CMP) v(SEL)
 alterparam ripple=50m

@@ -10,7 +10,9 @@ felt4 ripple: channel 0 at 1 MOhm, the others parked at 100 kOhm, with no ripple
 .control
 set wr_singlescale
 set wr_vecnames
-save v(CMP) v(SEL)
+save v(CMP) v(SEL) v(end_run)
+* each transient ends 0.2 us after its stop crossing (end_run, felt4_rig.spice)
+stop when v(end_run) > 0.8
 tran 2n 15u
 wrdata ripple4_none.dat v(CMP) v(SEL)
 alterparam ripple=50m

@@ -22,3 +22,10 @@ xdsel VDDA 0 sel_s SEL  bench_drv
 xdd1  VDDA 0 0     DLY1 bench_drv
 xdd0  VDDA 0 0     DLY0 bench_drv
 xrx   VDDA 0 CMP   cmp_rx bench_drv
+
+* END OF RUN
+* CMP high after 4 us is the stop crossing, since SEL has turned CMP low at 3 us; end_run
+* rises about 0.2 us later, and the bench's stop ends the transient there.
+bend end_raw 0 v = time > 4u ? (v(CMP) > {vdd/2} ? 1 : 0) : 0
+rend end_raw end_run 100k
+cend end_run 0 1p
