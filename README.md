@@ -424,13 +424,22 @@ trim: 527.462 counts a MOhm a ramp, 0.3788 counts offset
 
 `make test` builds the netlists, the controller and every layout, runs the project's
 own tests and `signoff run` on each configuration in `signoff/`, and ends in a line
-`N passed, N failed`. On a clean clone with an empty HOME,
-`.ci/run` took 38 minutes on 8 cores (2257 s for the tests, of which `felt.toml`'s
-rows 1899 s and its five faults 296 s), with 12 passed and 0 failed; every
-configuration ended `SIGNOFF PASS`. That is over the 30 minutes that CI aims at: felt4's
-whole-circuit benches (scan4, parked_short, crosstalk, ripple4 and detuned4 at three
-corners) come on top of felt's span bench at tt, the whole circuit over 256 us with the
-controller co-simulated at a 1 ns step.
+`N passed, N failed`, after the open items of `signoff/pending` (none). `felt.toml` runs
+beside the other configurations, which take a core or two each. On a clean clone of
+commit 3284c9e with an empty HOME, `.ci/run` took 31 min 56 s on 8 cores (1899 s for the
+tests: `felt.toml`'s rows 1520 s and its six faults in parallel about 375 s, the other
+eight configurations beside them, the own tests 3 s), with 16 passed and 0 failed;
+every configuration ended `SIGNOFF PASS`. That is 2 minutes over the 30 minutes that CI
+aims at. The rows' runs add up to about 11,800 s of simulation on 8 cores, packed to
+within 3% of that bound; felt4's rows take about 6,700 s of it (4,400 s on its flat
+extraction), detuned4 alone 1,870 s (nine transients at each corner), and two faults (ladder_xhigh
+with the model at three corners, mux_hold_open with the oscillating reset loop) about
+350 s each. To get there: scan4 and parked_short take a 2 ns step at most, as the
+other transients do (parked_short at ff_hot fell from 1291 s to 266 s, with CH ending the
+reset loop's oscillation), the ripple, detuned and crosstalk transients end 0.2 us after
+their stop crossing (the figures agree with the full runs to six digits), and felt4's rows are
+listed with the longest runs first. The model's block decks still run twice (model and
+model4), and ripple4 and detuned4 each run their own reading without ripple.
 
 Longer runs, outside CI, whose results are recorded above: `make crossings`,
 `make opcheck`, `make mismatch`, `make halfswitch` (the reset switch at half width,
@@ -590,7 +599,7 @@ benches (scan4, crosstalk, parked_short, idle4, ripple4, detuned4) simulate felt
 extraction; stability4 and leakage4 take the drawn parts, each extracted alone, as
 stability and leakage do; mux and park_leaf run on the extracted cells and model4 on the
 extracted blocks. Figures from `signoff run signoff/felt.toml` in `.ci/run` on a clean
-clone of commit d2329f4, whose circuits are this commit's.
+clone of commit 3284c9e, whose circuits are this commit's.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|

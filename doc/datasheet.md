@@ -189,7 +189,7 @@ use.
 | CMP | output | signal | VDDA logic | comparator |
 
 Worst over tt, ss_cold and ff_hot, from `signoff run signoff/felt.toml` in `.ci/run`
-on a clean clone of commit d2329f4 (whose circuits are this commit's), every part drawn and extracted:
+on a clean clone of commit 3284c9e (whose circuits are this commit's), every part drawn and extracted:
 the whole-circuit rows on felt4's flat extraction, the others on the extracted cells.
 
 | row | limit | worst | where |
