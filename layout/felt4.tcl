@@ -51,8 +51,8 @@ set xsn [expr {$xcore + 126.5}]
 set xlo [expr {$xdrv0 + 2.7 + 3.0}]
 set xhi [expr {$xcore + $core(SEL) - 3.0 - $mux_w}]
 set xmux [expr {min(max($xsn - $mux_w + $mux(SNS_IN), $xlo), $xhi)}]
-part mux xmux felt_mux $xmux $ymux $mux_w $mux_h mirror [expr {$ymux + $mux_h - 0.5}] mux
-part park xpark felt_park $xpark $ybase $park_w $park_h flip [expr {$ybase + 0.5}] park
+part mux xmux felt_mux $xmux $ymux mirror [expr {$ymux + $mux_h - 0.5}] mux
+part park xpark felt_park $xpark $ybase flip [expr {$ybase + 0.5}] park
 
 # WIRING OF FELT'S PARTS, with felt_park's drops onto PB, NB and VG
 felt_tracks [dict create PB [list [drop park PB]] NB [list [drop park NB]]]
@@ -64,8 +64,7 @@ felt_controls
 
 # VPK
 # felt_park's output to the tie and PARK gates of felt_mux, on a track of its own, 1.2 um wide
-set xs [list [drop park OUT VPK] [drop mux VPK]]
-hwire m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] $t(VPK) 1.2
+track VPK [list [drop park OUT VPK] [drop mux VPK]] 1.2 0.5
 
 # SNS_IN
 # From the core's channel on met4, beside Cint's top-plate spine, straight down past the

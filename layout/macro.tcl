@@ -2,15 +2,15 @@
 # A macro has its signal pins on its bottom edge, a VSS ring outside a VDDA ring on met4,
 # a channel of met3 tracks and rows of drawn parts whose pin edges face the channel.
 
-# A part: its instance, the x of its lower-left corner, its width, the y of its pin edge in
-# the macro, and how it lies:
+# A part: its instance, the x and y of its lower-left corner, the y half a micron inside its
+# pin edge in the macro, and how it lies:
 #   up    as drawn (pins keep their x)
 #   flip  upside down (pins on its top edge face down; x unchanged)
 #   turn  turned by 180 degrees (x mirrored)
 #   mirror  mirrored left to right (x mirrored, pins keep their edge)
 # Its pins' x in its own coordinates are in the array named by pins. The part's drawn
 # shapes fix its corner: x and y are those of its bounding box, wherever its origin lies.
-proc part {name inst cell x y w h orient edge pins} {
+proc part {name inst cell x y orient edge pins} {
     box 0um 0um 0um 0um
     getcell $cell child 0 0
     identify $inst
@@ -26,8 +26,7 @@ proc part {name inst cell x y w h orient edge pins} {
         default { error "part $name: no orientation $orient" }
     }
     select clear
-    set ::parts($name) [dict create inst $inst x $x w $w orient $orient edge $edge pins $pins \
-                            bx1 $bx1 bx2 $bx2]
+    set ::parts($name) [dict create x $x orient $orient edge $edge pins $pins bx1 $bx1 bx2 $bx2]
 }
 
 # A pin's x in macro coordinates
@@ -53,10 +52,10 @@ proc drop {name net {track ""}} {
     return $x
 }
 
-# A net's track between its outermost drops
-proc track {net xs} {
+# A net's track between its outermost drops, w wide, over past them
+proc track {net xs {w 0.6} {over 0.25}} {
     set xs [lsort -real $xs]
-    hwire m3 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $::t($net) 0.6
+    hwire m3 [expr {[lindex $xs 0] - $over}] [expr {[lindex $xs end] + $over}] $::t($net) $w
 }
 
 # The channel's tracks, from y0 up at pitch; returns the y above the last
@@ -143,10 +142,10 @@ proc felt_row {xl gap} {
     set ::xbuf [expr {$::xbias + $::bias_w + 6.0}]
     set ::xcore [expr {$::xbuf + $::buf_w + $gap}]
     set yp [expr {$ybase + 0.5}]
-    part ladder xlad felt_ladder $xl $ybase $::ladder_w $::ladder_h flip $yp ladder
-    part bias xbias felt_bias $::xbias $ybase $::bias_w $::bias_h flip $yp bias
-    part buf xbuf felt_buf $::xbuf $ybase $::buf_w $::buf_h turn $yp buf
-    part core xcore felt_core $::xcore $ybase $::core_w $::core_h up $yp core
+    part ladder xlad felt_ladder $xl $ybase flip $yp ladder
+    part bias xbias felt_bias $::xbias $ybase flip $yp bias
+    part buf xbuf felt_buf $::xbuf $ybase turn $yp buf
+    part core xcore felt_core $::xcore $ybase up $yp core
 }
 
 # Tracks of the bias lines and the ramp's reference levels, each between its outermost
@@ -171,7 +170,7 @@ proc felt_inn_joint {} {
 
 # VG and VSR: a pair between two VSS shields from the ladder. VSR ends at the buffer's INP;
 # VG goes on to the core's channel, where it rises on met5 over the core to the OTA's
-# input, and on to xend when another part takes it there.
+# input, and on to the drops in more, of parts that take it there.
 proc felt_vg {{more {}}} {
     global t
     set xvg [expr {$::xcore + 134.0}]

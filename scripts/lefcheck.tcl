@@ -5,7 +5,10 @@
 # prints each finding and 'lefcheck MACRO: N pins, N findings'; exit 1 on any finding or
 # on anything it cannot read.
 
-namespace eval lefcheck {}
+namespace eval lefcheck {
+    # the folder of this script, where lefpins.tcl lies
+    variable here [file dirname [file normalize [info script]]]
+}
 
 # The table under the heading '### Pins of MACRO': {pin {direction use} ...}; an error when
 # the heading, the table or a row's three cells are missing
@@ -101,13 +104,10 @@ proc lefcheck::slurp {path} {
 proc lefcheck::run {macro lef} {
     if {![file exists $lef]} { error "no LEF $lef" }
     set tech [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-    set script [file join [file dirname [file normalize [info script]]] lefpins.tcl]
-    if {[info exists ::lefcheck::here]} { set script [file join $::lefcheck::here lefpins.tcl] }
+    set script [file join $::lefcheck::here lefpins.tcl]
     set env [list TECH_LEF=$tech MACRO_LEF=[file normalize $lef] MACRO=$macro]
     return [exec env {*}$env openroad -no_init -no_splash -exit $script 2>@1]
 }
-
-set lefcheck::here [file dirname [file normalize [info script]]]
 
 if {[info exists argv0] && [file tail $argv0] eq "lefcheck.tcl"} {
     if {[llength $argv] != 3} {
