@@ -426,12 +426,13 @@ trim: 527.462 counts a MOhm a ramp, 0.3788 counts offset
 own tests and `signoff run` on each configuration in `signoff/`, and ends in a line
 `N passed, N failed`, after the open items of `signoff/pending` (none). `felt.toml` runs
 beside the other configurations, which take a core or two each. On a clean clone of
-commit 3284c9e with an empty HOME, `.ci/run` took 31 min 56 s on 8 cores (1899 s for the
-tests: `felt.toml`'s rows 1520 s and its six faults in parallel about 375 s, the other
-eight configurations beside them, the own tests 3 s), with 16 passed and 0 failed;
-every configuration ended `SIGNOFF PASS`. That is 2 minutes over the 30 minutes that CI
-aims at. The rows' runs add up to about 11,800 s of simulation on 8 cores, packed to
-within 3% of that bound; felt4's rows take about 6,700 s of it (4,400 s on its flat
+commit 1aa7035 with an empty HOME, `.ci/run` took 28 min 13 s on 8 cores (1679 s for the
+tests: `felt.toml`'s rows 1320 s and its six faults in parallel 356 s, the other eight
+configurations beside them, the own tests 3 s), with 16 passed and 0 failed; every
+configuration ended `SIGNOFF PASS`. The same circuits and benches took 31 min 56 s on a
+clean clone of 3284c9e half an hour earlier, so the margin under the 30 minutes that CI
+aims at is within the run-to-run spread of this machine. In that run the rows' runs added up to about 11,800 s of simulation on 8 cores, packed
+to within 3% of that bound; felt4's rows take about 6,700 s of it (4,400 s on its flat
 extraction), detuned4 alone 1,870 s (nine transients at each corner), and two faults (ladder_xhigh
 with the model at three corners, mux_hold_open with the oscillating reset loop) about
 350 s each. To get there: scan4 and parked_short take a 2 ns step at most, as the
