@@ -8,7 +8,7 @@ reading its netlists, benches and a 100 kOhm waveform. W1 to W3 come from a revi
 the landed design with its run folders, before the rest of the macro was drawn. M1 to M9
 come from two reviews of the four-channel plan, felt4, the second with short
 operating-point and AC decks on the kit's models. X1 to X3 come from a review of the
-drawn macro felt. Each case below held for the
+drawn macro felt, Y1 from a review of its datasheet. Each case below held for the
 design as it stood. The table gives the failing case, its severity, the fix, and the test or run
 that covers it. Where that test is not built yet, the case stands in
 ``signoff/pending``.
@@ -300,3 +300,9 @@ that covers it. Where that test is not built yet, the case stands in
      - Rerun on the drawn macro; ``make halfswitch`` now draws the half-width switch
        into a copy of the macro.
      - ``make mismatch``, ``make sensorfault``, ``make halfswitch``; README.
+   * - Y1
+     - The datasheet gave no least SNS_IN capacitance, without which the integrator
+       oscillates, nor the ramp count of its 0.5%.
+     - Datasheet wrong
+     - SNS_IN at least 10 pF; 0.5% in readings of 32 ramps.
+     - ``integrator_pm`` (10 pF); ``trimmed_error`` (32 ramps).

@@ -6,8 +6,9 @@ resistor ladder, 0.5 V apart. The ramp time is ideally R times 10 pF, 10 us at
 1 MOhm, and a synchronous controller counts it in 50 MHz clocks, summed over 1 to 64
 ramps. The sensor's bias and both thresholds come from the same reference, so the
 reading does not follow the analog supply. It reads 100 kOhm to 20 MOhm, and after a
-two-point trim at 27 C and 1.8 V it stays within 0.5% of reading (0.42% at worst) from
--40 to 105 C and 1.62 to 1.98 V at every process corner (model, on the drawn blocks).
+two-point trim at 27 C and 1.8 V it stays within 0.5% of reading in readings of 32
+ramps (0.42% at worst) from -40 to 105 C and 1.62 to 1.98 V at every process corner
+(model, on the drawn blocks).
 
 ```
  VREF --[felt_ladder]--VSTOP, VSTART, VG, VSR
@@ -51,8 +52,14 @@ wrong flag.
 | VREF | | 1.25 V | |
 | clock | | 50 MHz | |
 | sensor | 100 kOhm | | 20 MOhm |
-| sensor pin capacitance, each pin | | 10 pF | |
+| sensor pin capacitance, SNS_IN | 10 pF | 10 pF | |
+| sensor pin capacitance, SNS_DRV | | 10 pF | |
 | ramps a reading | 1 | | 64 |
+
+The integrator is compensated for the capacitance of the sensor's pad and cable, so
+SNS_IN needs at least 10 pF to VSS, with a capacitor beside the pin where the sensor
+brings less. With less the integrator loses its phase margin, and with none it
+oscillates.
 
 ## Performance
 
