@@ -435,7 +435,8 @@ aims at is within the run-to-run spread of this machine. On a host with 2.0 GHz 
 clean clone of 819f093 (the same circuits and benches) took 59 min 5 s, 16 passed and 0
 failed; there span's tt run took 22 minutes and detuned4's ss_cold run 23, and in an
 earlier run, of ce3ba71 on that host, span's tt run went past signoff's default 30
-minutes and failed, so both benches are allowed 60 (`minutes` in `felt.toml`). In the 3284c9e run the rows' runs added up to about 11,800 s of simulation on 8 cores, packed
+minutes and failed, so both benches are allowed 60 (`minutes` in `felt.toml`). In the
+3284c9e run the rows' runs added up to about 11,800 s of simulation on 8 cores, packed
 to within 3% of that bound; felt4's rows take about 6,700 s of it (4,400 s on its flat
 extraction), detuned4 alone 1,870 s (nine transients at each corner), and two faults (ladder_xhigh
 with the model at three corners, mux_hold_open with the oscillating reset loop) about
